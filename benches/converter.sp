@@ -1,0 +1,84 @@
+nerpipe whole converter, 16 held inputs and two over-range pairs
+
+.include ../cells/nerpipe.spice
+.include logic_cosim.spice
+.include supplies.spice
+.include dut.spice
+
+.param vdd=1.2
+.param thalf=50n
+.param tstart={8.5*thalf}
+
+* Held pixel, differential around 0.6 V
+* Each level arrives halfway through the conversion before the one that samples it.
+.param t0={tstart-5*thalf}
+vinp vinp_src 0 pwl(0 0.4008
++ {t0+10*thalf} 0.4008 {t0+10*thalf+20n} 0.4244
++ {t0+20*thalf} 0.4244 {t0+20*thalf+20n} 0.44965
++ {t0+30*thalf} 0.44965 {t0+30*thalf+20n} 0.47545
++ {t0+40*thalf} 0.47545 {t0+40*thalf+20n} 0.50235
++ {t0+50*thalf} 0.50235 {t0+50*thalf+20n} 0.5256
++ {t0+60*thalf} 0.5256 {t0+60*thalf+20n} 0.5492
++ {t0+70*thalf} 0.5492 {t0+70*thalf+20n} 0.57415
++ {t0+80*thalf} 0.57415 {t0+80*thalf+20n} 0.59965
++ {t0+90*thalf} 0.59965 {t0+90*thalf+20n} 0.6229
++ {t0+100*thalf} 0.6229 {t0+100*thalf+20n} 0.65155
++ {t0+110*thalf} 0.65155 {t0+110*thalf+20n} 0.67475
++ {t0+120*thalf} 0.67475 {t0+120*thalf+20n} 0.70135
++ {t0+130*thalf} 0.70135 {t0+130*thalf+20n} 0.7271
++ {t0+140*thalf} 0.7271 {t0+140*thalf+20n} 0.75305
++ {t0+150*thalf} 0.75305 {t0+150*thalf+20n} 0.7995
++ {t0+160*thalf} 0.7995 {t0+160*thalf+20n} 0.81
++ {t0+170*thalf} 0.81 {t0+170*thalf+20n} 0.405
++ {t0+180*thalf} 0.405 {t0+180*thalf+20n} 0.39
++ {t0+190*thalf} 0.39 {t0+190*thalf+20n} 0.795)
+vinn vinn_src 0 pwl(0 0.7992
++ {t0+10*thalf} 0.7992 {t0+10*thalf+20n} 0.7756
++ {t0+20*thalf} 0.7756 {t0+20*thalf+20n} 0.75035
++ {t0+30*thalf} 0.75035 {t0+30*thalf+20n} 0.72455
++ {t0+40*thalf} 0.72455 {t0+40*thalf+20n} 0.69765
++ {t0+50*thalf} 0.69765 {t0+50*thalf+20n} 0.6744
++ {t0+60*thalf} 0.6744 {t0+60*thalf+20n} 0.6508
++ {t0+70*thalf} 0.6508 {t0+70*thalf+20n} 0.62585
++ {t0+80*thalf} 0.62585 {t0+80*thalf+20n} 0.60035
++ {t0+90*thalf} 0.60035 {t0+90*thalf+20n} 0.5771
++ {t0+100*thalf} 0.5771 {t0+100*thalf+20n} 0.54845
++ {t0+110*thalf} 0.54845 {t0+110*thalf+20n} 0.52525
++ {t0+120*thalf} 0.52525 {t0+120*thalf+20n} 0.49865
++ {t0+130*thalf} 0.49865 {t0+130*thalf+20n} 0.4729
++ {t0+140*thalf} 0.4729 {t0+140*thalf+20n} 0.44695
++ {t0+150*thalf} 0.44695 {t0+150*thalf+20n} 0.4005
++ {t0+160*thalf} 0.4005 {t0+160*thalf+20n} 0.39
++ {t0+170*thalf} 0.39 {t0+170*thalf+20n} 0.795
++ {t0+180*thalf} 0.795 {t0+180*thalf+20n} 0.81
++ {t0+190*thalf} 0.81 {t0+190*thalf+20n} 0.405)
+.option method=gear reltol=1e-4
+.save v(vsupply) i(vsup) v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
++ v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.tran 0.5n {tstart+205*thalf}
+
+* Supply power over conversions 1 to 19
+.meas tran supply_a avg i(vsup) from={tstart+10*thalf} to={tstart+200*thalf}
+.meas tran supply_v avg v(vsupply) from={tstart+10*thalf} to={tstart+200*thalf}
+.meas tran power_mw param='-supply_a*supply_v*1e3'
+
+.control
+run
+linearize
+let vin = v(vinp_src) - v(vinn_src)
+let sample = v(xdut.a_smp)
+let valid = v(valid)
+let code7 = v(code7)
+let code6 = v(code6)
+let code5 = v(code5)
+let code4 = v(code4)
+let code3 = v(code3)
+let code2 = v(code2)
+let code1 = v(code1)
+let code0 = v(code0)
+set wr_singlescale
+set wr_vecnames
+wrdata converter.txt vin sample valid code7 code6 code5 code4 code3 code2 code1 code0
+.endc
+
+.end

@@ -1,0 +1,12 @@
+* nerpipe converter with its logic
+
+* Held pixel through 2 kOhm a side
+rinp vinp_src vinp 2k
+rinn vinn_src vinn 2k
+
+* Converter and its logic
+xdut vinp vinn vrefp vrefn vcm ibias clk sample hold last clear
++ clk_logic dec_a_hi dec_a_lo dec_b_hi dec_b_lo outp outn vdd 0 nerpipe
+xlogic clk_logic rst_n dec_a_hi dec_a_lo dec_b_hi dec_b_lo
++ sample hold last clear valid code7 code6 code5 code4 code3 code2 code1 code0 logic_cosim
+cwvalid valid 0 10f

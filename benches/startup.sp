@@ -1,0 +1,56 @@
+nerpipe start-up from discharged capacitors with a supply ramp
+
+.include ../cells/nerpipe.spice
+.include logic_cosim.spice
+.include dut.spice
+
+.param vdd=1.2
+.param thalf=50n
+.param tramp=100n
+.param tstart={tramp+300n}
+
+* Supply, references and bias ramp together from zero
+vsup vsupply 0 pwl(0 0 {tramp} {vdd})
+rsup vsupply vdd 0.5
+cdecap vdd 0 200p
+vrefpsrc vrefp_src 0 pwl(0 0 {tramp} 0.8)
+rrefp vrefp_src vrefp 20
+crefp vrefp 0 100p
+vrefnsrc vrefn_src 0 pwl(0 0 {tramp} 0.4)
+rrefn vrefn_src vrefn 20
+crefn vrefn 0 100p
+vcmsrc vcm_src 0 pwl(0 0 {tramp} 0.6)
+rcm vcm_src vcm 20
+ccm vcm 0 100p
+ibias vdd ibias pwl(0 0 {tramp} 10u)
+rbias vdd ibias 10meg
+
+* Clock starts with its first rising edge half a half-phase after the ramp
+vclk clk_src 0 pulse(0 {vdd} {tramp+thalf/2} 0.2n 0.2n {thalf-0.2n} {2*thalf})
+rclk clk_src clk 50
+vrst rst_n 0 pwl(0 0 {tstart-5n} 0 {tstart-4.8n} {vdd})
+
+* Pixel at mid scale
+vinp vinp_src 0 pwl(0 0 {tramp} 0.6)
+vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
+
+.option method=gear reltol=1e-4
+.save v(outp) v(outn) v(vcm)
+.tran 0.2n 3u uic
+
+.control
+run
+let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
+meas tran last_out when cm_error=0.02 cross=last
+meas tran final_error find cm_error at=3u
+* Count from the end of the 100 ns ramp; a run that ends outside the band never settled.
+let settle_us = (last_out - 100n) * 1e6
+if final_error > 0.02
+  let settle_us = 1e3
+end
+let final_mv = final_error * 1e3
+echo "settle_us = $&settle_us"
+echo "final_cm_error_mv = $&final_mv"
+.endc
+
+.end
