@@ -52,10 +52,10 @@ vinn vinn_src 0 pwl(0 0.7992
 + {t0+170*thalf} 0.39 {t0+170*thalf+20n} 0.795
 + {t0+180*thalf} 0.795 {t0+180*thalf+20n} 0.81
 + {t0+190*thalf} 0.81 {t0+190*thalf+20n} 0.405)
-.option method=gear reltol=1e-4
+.include initial.spice
 .save v(vsupply) i(vsup) v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 0.5n {tstart+205*thalf}
+.tran 0.5n {tstart+205*thalf} uic
 
 * Supply power over conversions 1 to 19
 .meas tran supply_a avg i(vsup) from={tstart+10*thalf} to={tstart+200*thalf}
@@ -63,8 +63,8 @@ vinn vinn_src 0 pwl(0 0.7992
 .meas tran power_mw param='-supply_a*supply_v*1e3'
 
 .control
+set xtrtol=7
 run
-linearize
 let vin = v(vinp_src) - v(vinn_src)
 let sample = v(xdut.a_smp)
 let valid = v(valid)

@@ -18,17 +18,18 @@ vinp vinp_src 0 pwl(0 0.76555
 vinn vinn_src 0 pwl(0 0.43445
 + {t0+10*thalf} 0.43445 {t0+10*thalf+20n} 0.67685
 + {t0+20*thalf} 0.67685 {t0+20*thalf+20n} 0.4815)
-.option method=gear reltol=1e-4
+.include initial.spice
 .save v(outp) v(outn) v(vinp_src) v(vinn_src) v(xdut.ph1) v(xdut.ph2) v(xdut.ph1e) v(xdut.ph2e)
 + v(xdut.comp_rst) v(sample) v(hold) v(xdut.a_rp) v(xdut.a_rn) v(xdut.a_rc)
 + v(xdut.b_rp) v(xdut.b_rn) v(xdut.b_rc)
 
 .control
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
 * Run three conversions at speed, then two at a tenth of the speed
-tran 0.1n 1.8u
+tran 0.1n 1.8u uic
 let vout = v(outp) - v(outn)
 let vin = v(vinp_src) - v(vinn_src)
 let ph1 = v(xdut.ph1)
@@ -46,7 +47,7 @@ wrdata settle_fast.txt vout vin ph1 ph2 ph1e ph2e rst sample hold a_rp a_rn a_rc
 
 alterparam thalf=500n
 reset
-tran 1n 12.5u
+tran 1n 12.5u uic
 let vout = v(outp) - v(outn)
 let vin = v(vinp_src) - v(vinn_src)
 let ph1 = v(xdut.ph1)

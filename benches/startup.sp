@@ -34,11 +34,13 @@ vrst rst_n 0 pwl(0 0 {tstart-5n} 0 {tstart-4.8n} {vdd})
 vinp vinp_src 0 pwl(0 0 {tramp} 0.6)
 vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 
-.option method=gear reltol=1e-4
+* Relax the absolute tolerances and keep the default truncation tolerance, as the other decks do
+.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
 .tran 0.2n 3u uic
 
 .control
+set xtrtol=7
 run
 let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 meas tran last_out when cm_error=0.02 cross=last

@@ -8,8 +8,5 @@ xop sumn sump outp outn vcm ibias ph1 ph2 vdd vss opamp
 xcore vinp vinn sump sumn outp outn vrefp vrefn vcm ph1 ph2 ph1e ph2e
 + a_smp a_cso a_cfo a_rp a_rc a_rn b_cso b_cfo b_clr b_rp b_rc b_rn vdd vss sccore
 
-* Summing-node wiring, about 40 um of Metal2 each at 0.1 fF/um
-cwsump sump vss 4f
-cwsumn sumn vss 4f
 
 .ends stage

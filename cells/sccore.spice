@@ -1,0 +1,116 @@
+* Stage capacitors and switches
+.include sc_tgate.spice
+.include sc_driver.spice
+.include sc_bootswitch.spice
+
+.subckt sccore vinp vinn sump sumn outp outn vrefp vrefn vcm ph1 ph2 ph1e ph2e a_smp a_cso a_cfo a_rp a_rc a_rn b_cso b_cfo b_clr b_rp b_rc b_rn vdd vss
+
+* Buffer every control into both gate phases
+XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ 70 fF of top-plate switch gates a phase
+XD_PH2E ph2e ph2e_buf ph2e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ same as ph1e, for equal A and B edges
+XD_PH1 ph1 ph1_buf ph1_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two summing switches, 20 fF
+XD_PH2 ph2 ph2_buf ph2_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ same as ph1
+XD_A_SMP a_smp a_smp_buf a_smp_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two bootstrap circuits, 10 fF
+XD_A_CSO a_cso a_cso_buf a_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two output switches, 60 fF a phase
+XD_A_CFO a_cfo a_cfo_buf a_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_A_RP a_rp a_rp_buf a_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two reference switches, 36 fF a phase
+XD_A_RC a_rc a_rc_buf a_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_A_RN a_rn a_rn_buf a_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_B_CSO b_cso b_cso_buf b_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_B_CFO b_cfo b_cfo_buf b_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_B_CLR b_clr b_clr_buf b_clr_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ four reference switches
+XD_B_RP b_rp b_rp_buf b_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_B_RC b_rc b_rc_buf b_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_B_RN b_rn b_rn_buf b_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+
+* Draw set A units for a 4x4 common centroid with set B
+XCA_SP1 ta_p sa_p cap_cmim w=6u l=6u
+XCA_SP2 ta_p sa_p cap_cmim w=6u l=6u
+XCA_FP1 ta_p fa_p cap_cmim w=6u l=6u
+XCA_FP2 ta_p fa_p cap_cmim w=6u l=6u
+XCA_SN1 ta_n sa_n cap_cmim w=6u l=6u
+XCA_SN2 ta_n sa_n cap_cmim w=6u l=6u
+XCA_FN1 ta_n fa_n cap_cmim w=6u l=6u
+XCA_FN2 ta_n fa_n cap_cmim w=6u l=6u
+
+* Switch set A top plates to vcm while sampling, to the summing nodes while amplifying
+XTA_VP ta_p vcm ph1e_buf ph1e_bar vdd vss sc_tg_top
+XTA_VN ta_n vcm ph1e_buf ph1e_bar vdd vss sc_tg_top
+XTA_SP ta_p sump ph2_buf ph2_bar vdd vss sc_tg_sum
+XTA_SN ta_n sumn ph2_buf ph2_bar vdd vss sc_tg_sum
+
+* Connect set A bottom plates to the outputs
+XBA_OSP sa_p outp a_cso_buf a_cso_bar vdd vss sc_tg_out
+XBA_OSN sa_n outn a_cso_buf a_cso_bar vdd vss sc_tg_out
+XBA_OFP fa_p outp a_cfo_buf a_cfo_bar vdd vss sc_tg_out
+XBA_OFN fa_n outn a_cfo_buf a_cfo_bar vdd vss sc_tg_out
+
+* Connect set A sampling-capacitor bottoms to the references
+XBA_RPP sa_p vrefp a_rp_buf a_rp_bar vdd vss sc_tg_ref
+XBA_RPN sa_n vrefn a_rp_buf a_rp_bar vdd vss sc_tg_ref
+XBA_RCP sa_p vcm a_rc_buf a_rc_bar vdd vss sc_tg_ref
+XBA_RCN sa_n vcm a_rc_buf a_rc_bar vdd vss sc_tg_ref
+XBA_RNP sa_p vrefn a_rn_buf a_rn_bar vdd vss sc_tg_ref
+XBA_RNN sa_n vrefp a_rn_buf a_rn_bar vdd vss sc_tg_ref
+
+* Sample the pixel onto set A
+XBOOT_P vinp sa_p fa_p a_smp_buf a_smp_bar vdd vss sc_bootswitch
+XBOOT_N vinn sa_n fa_n a_smp_buf a_smp_bar vdd vss sc_bootswitch
+
+* Draw set B units for a 4x4 common centroid with set A
+XCB_SP1 tb_p sb_p cap_cmim w=6u l=6u
+XCB_SP2 tb_p sb_p cap_cmim w=6u l=6u
+XCB_FP1 tb_p fb_p cap_cmim w=6u l=6u
+XCB_FP2 tb_p fb_p cap_cmim w=6u l=6u
+XCB_SN1 tb_n sb_n cap_cmim w=6u l=6u
+XCB_SN2 tb_n sb_n cap_cmim w=6u l=6u
+XCB_FN1 tb_n fb_n cap_cmim w=6u l=6u
+XCB_FN2 tb_n fb_n cap_cmim w=6u l=6u
+
+* Switch set B top plates the same way, with identical switches so A and B match
+XTB_VP tb_p vcm ph2e_buf ph2e_bar vdd vss sc_tg_top
+XTB_VN tb_n vcm ph2e_buf ph2e_bar vdd vss sc_tg_top
+XTB_SP tb_p sump ph1_buf ph1_bar vdd vss sc_tg_sum
+XTB_SN tb_n sumn ph1_buf ph1_bar vdd vss sc_tg_sum
+
+* Connect set B bottom plates to the outputs
+XBB_OSP sb_p outp b_cso_buf b_cso_bar vdd vss sc_tg_out
+XBB_OSN sb_n outn b_cso_buf b_cso_bar vdd vss sc_tg_out
+XBB_OFP fb_p outp b_cfo_buf b_cfo_bar vdd vss sc_tg_out
+XBB_OFN fb_n outn b_cfo_buf b_cfo_bar vdd vss sc_tg_out
+
+* Connect set B sampling-capacitor bottoms to the references
+XBB_RPP sb_p vrefp b_rp_buf b_rp_bar vdd vss sc_tg_ref
+XBB_RPN sb_n vrefn b_rp_buf b_rp_bar vdd vss sc_tg_ref
+XBB_RCP sb_p vcm b_rc_buf b_rc_bar vdd vss sc_tg_ref
+XBB_RCN sb_n vcm b_rc_buf b_rc_bar vdd vss sc_tg_ref
+XBB_RNP sb_p vrefn b_rn_buf b_rn_bar vdd vss sc_tg_ref
+XBB_RNN sb_n vrefp b_rn_buf b_rn_bar vdd vss sc_tg_ref
+
+* Clear set B bottom plates to vcm
+XBB_CSP sb_p vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
+XBB_CSN sb_n vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
+XBB_CFP fb_p vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
+XBB_CFN fb_n vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
+
+* Add plate and wiring parasitics (estimates)
+* Bottom plates carry 2 fF a unit to substrate, 3.6 percent, plus 3 fF of wiring.
+Cw_sa_p sa_p vss 7f
+Cw_fa_p fa_p vss 7f
+Cw_sa_n sa_n vss 7f
+Cw_fa_n fa_n vss 7f
+Cw_sb_p sb_p vss 7f
+Cw_fb_p fb_p vss 7f
+Cw_sb_n sb_n vss 7f
+Cw_fb_n fb_n vss 7f
+* Top plates carry 20 um of wiring at 0.2 fF/um, the same on both sets.
+Cw_ta_p ta_p vss 4f
+Cw_ta_n ta_n vss 4f
+Cw_tb_p tb_p vss 4f
+Cw_tb_n tb_n vss 4f
+* Summing nodes run 30 um to the opamp, outputs 50 um along the array.
+Cw_sump sump vss 6f
+Cw_sumn sumn vss 6f
+Cw_outp outp vss 10f
+Cw_outn outn vss 10f
+.ends sccore
