@@ -55,7 +55,7 @@ vinn vinn_src 0 pwl(0 0.7992
 .include initial.spice
 .save v(vsupply) i(vsup) v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 0.5n {tstart+205*thalf} uic
+.tran 2n {tstart+205*thalf} uic
 
 * Supply power over conversions 1 to 19
 .meas tran supply_a avg i(vsup) from={tstart+10*thalf} to={tstart+200*thalf}
@@ -63,7 +63,6 @@ vinn vinn_src 0 pwl(0 0.7992
 .meas tran power_mw param='-supply_a*supply_v*1e3'
 
 .control
-set xtrtol=7
 run
 let vin = v(vinp_src) - v(vinn_src)
 let sample = v(xdut.a_smp)

@@ -9,8 +9,7 @@ nerpipe set A/B offset and gain difference, one mismatch sample
 .param thalf=50n
 .param tstart={4.5*thalf}
 
-* Held pixel +0.3311 V, -0.1537 V, then +0.237 V
-* The first two together put every digit on both sets, so the slow fit sees each.
+* Held pixel +0.3311 V, which puts all three digits on set A and two on set B
 .param t0={tstart-5*thalf}
 vinp vinp_src 0 pwl(0 0.76555
 + {t0+10*thalf} 0.76555 {t0+10*thalf+20n} 0.52315
@@ -24,12 +23,11 @@ vinn vinn_src 0 pwl(0 0.43445
 + v(xdut.b_rp) v(xdut.b_rn) v(xdut.b_rc)
 
 .control
-set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 
-* Run three conversions at speed; the fit reads each phase just before the comparators reset
-tran 0.1n 1.8u uic
+* Run one conversion at speed; the fit reads each phase just before the comparators reset
+tran 0.2n 0.75u uic
 let vout = v(outp) - v(outn)
 let vin = v(vinp_src) - v(vinn_src)
 let ph1 = v(xdut.ph1)

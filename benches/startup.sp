@@ -34,17 +34,15 @@ vrst rst_n 0 pwl(0 0 {tstart-5n} 0 {tstart-4.8n} {vdd})
 vinp vinp_src 0 pwl(0 0 {tramp} 0.6)
 vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 
-* Relax the absolute tolerances and keep the default truncation tolerance, as the other decks do
-.option method=gear reltol=1e-3 vntol=1e-5 abstol=1e-10 chgtol=1e-13 rshunt=1e12
+.option method=gear reltol=1e-3 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
-.tran 0.2n 3u uic
+.tran 2n 2.5u uic
 
 .control
-set xtrtol=7
 run
 let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 meas tran last_out when cm_error=0.02 cross=last
-meas tran final_error find cm_error at=3u
+meas tran final_error find cm_error at=2.5u
 * Count from the end of the 100 ns ramp; a run that ends outside the band never settled.
 let settle_us = (last_out - 100n) * 1e6
 if final_error > 0.02

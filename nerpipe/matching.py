@@ -21,7 +21,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         print(f"matching: reading {args.record}", flush=True)
-        fits = settling.fit(settling.phases(waves.read(args.record, settling.COLUMNS)))
+        fits = settling.fit(settling.phases(waves.read(args.record, settling.COLUMNS)), with_hold=False)
     except waves.RecordError as error:
         print(f"matching: error: {error}", file=sys.stderr)
         return 1

@@ -72,14 +72,20 @@ def phases(record):
     high = lambda name, instant: waves.at(time, record[name], instant) > level[name]
     early_falls = {name: waves.crossings(time, record[name], level[name], -1) for name in ("ph1e", "ph2e")}
     resets = waves.crossings(time, record["rst"], level["rst"], +1)
-    starts = waves.crossings(time, record["sample"], level["sample"], +1)
-    if not len(starts):
-        raise waves.RecordError("the record holds no conversion start (sample never rises)")
+    holds = waves.crossings(time, record["hold"], level["hold"], +1)
+    if not len(holds):
+        raise waves.RecordError("the record holds no conversion (hold never rises)")
+    # The first conversion begins with the ph1 phase just before the first hold; before it the logic is in reset.
+    ph1_starts = waves.crossings(time, record["ph1"], level["ph1"], +1)
+    earlier = ph1_starts[ph1_starts < holds[0]]
+    if not len(earlier):
+        raise waves.RecordError("no ph1 phase precedes the first hold")
+    first = earlier[-1]
 
     found = []
     for side, main, partner, own in (("A", "ph2", "ph2e", "ph1e"), ("B", "ph1", "ph1e", "ph2e")):
         for start, end in _intervals(time, record[main], level[main]):
-            if start < starts[0]:
+            if start < first - 1 * NS:
                 continue
             edge = _one(early_falls[partner], end - 5 * NS, end, f"{partner} fall")
             reset = _one(resets, end - 25 * NS, end - 2 * NS, "comparator reset")
@@ -123,8 +129,8 @@ def phases(record):
     return found
 
 
-def fit(found):
-    """Least-squares fits for set A, set B and the hold, from settled reads."""
+def fit(found, with_hold=True):
+    """Least-squares fits for set A, set B and, where asked, the hold, from settled reads."""
     fits = {}
     for name, chosen in (("A", [p for p in found if p.side == "A" and p.kind == "amp"]),
                          ("B", [p for p in found if p.side == "B"])):
@@ -133,13 +139,16 @@ def fit(found):
             raise waves.RecordError(f"the slow record does not exercise set {name} enough to fit gain, DAC and offset")
         solution = np.linalg.lstsq(rows, np.array([p.y_read for p in chosen]), rcond=None)[0]
         fits[name] = Fit(*map(float, solution))
-    held = [p for p in found if p.kind == "hold"]
-    rows = np.array([[p.x, 1.0] for p in held])
-    if len(rows) < 2 or np.linalg.matrix_rank(rows, tol=1e-6) < 2:
-        raise waves.RecordError("the slow record needs two holds of different inputs")
-    gain, offset = np.linalg.lstsq(rows, np.array([p.y_read for p in held]), rcond=None)[0]
-    fits["hold"] = Fit(float(gain), 0.0, float(offset))
+    if with_hold:
+        held = [p for p in found if p.kind == "hold"]
+        rows = np.array([[p.x, 1.0] for p in held])
+        if len(rows) < 2 or np.linalg.matrix_rank(rows, tol=1e-6) < 2:
+            raise waves.RecordError("the slow record needs two holds of different inputs")
+        gain, offset = np.linalg.lstsq(rows, np.array([p.y_read for p in held]), rcond=None)[0]
+        fits["hold"] = Fit(float(gain), 0.0, float(offset))
     for name, expected in (("A", 2.0), ("B", 2.0), ("hold", 1.0)):
+        if name not in fits:
+            continue
         if abs(fits[name].gain - expected) > 0.1 * expected:
             raise waves.RecordError(f"set {name} has a fitted gain of {fits[name].gain:.4f}, far from {expected}")
     return fits

@@ -44,12 +44,15 @@ module nerpipe_logic (
              + weigh(digit1, 6) + weigh(digit2, 5) + weigh(digit3, 4) + weigh(digit4, 3)
              + weigh(digit5, 2) + weigh(digit6, 1) + weigh(digit7, 0);
 
+  // In reset, set B samples vcm in ph2 and amplifies zero in ph1 while set A takes the pixel,
+  // so no residue can run away before the first conversion.
+
   // Rising edges: HP1, HP3, HP5, HP7, HP9 begin; read set A's latch
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       period <= LAST_PERIOD;
       primed <= 1'b0;
-      sample <= 1'b0;
+      sample <= 1'b1;
       last   <= 1'b0;
       digit2 <= 2'b00;
       digit4 <= 2'b00;
@@ -81,7 +84,7 @@ module nerpipe_logic (
   always_ff @(negedge clk or negedge rst_n) begin
     if (!rst_n) begin
       hold   <= 1'b0;
-      clear  <= 1'b0;
+      clear  <= 1'b1;
       digit1 <= 2'b00;
       digit3 <= 2'b00;
       digit5 <= 2'b00;

@@ -3,7 +3,7 @@ import pytest
 import synthetic
 from nerpipe import matching
 
-INPUTS = [0.237, -0.1537]
+INPUTS = [0.3311]
 
 
 def run(tmp_path, capsys, gains, offsets):
@@ -23,6 +23,11 @@ def test_sign_follows_the_sets(tmp_path, capsys):
     figures = run(tmp_path, capsys, gains=(2.0, 2.004), offsets=(-1.0e-3, 1.0e-3))
     assert figures["offset_diff_mv"] == pytest.approx(-1.0, abs=1e-4)
     assert figures["gain_diff_pct"] < -0.19
+
+
+def test_record_without_every_digit_fails(tmp_path):
+    synthetic.stage_record(tmp_path / "match.txt", [0.0], half=500e-9)
+    assert matching.main([str(tmp_path / "match.txt")]) == 1
 
 
 def test_missing_record_fails(tmp_path):

@@ -1,0 +1,133 @@
+nerpipe datasheet
+=================
+
+nerpipe converts a held, correlated-double-sampled pixel level into an 8-bit code every 500 ns. The pixel is sampled by set A in the first half-phase of a conversion, held at gain 1 in the second, and then amplified seven times by sets A and B in turn. Each amplification gives r = 2 r' - d Vref, where d in {-1, 0, +1} comes from two comparators at +Vref/4 and -Vref/4. The eighth bit is binary, decided by the upper comparator with its reference pair moved to vcm. The logic adds the digits with redundant sign digit weights, code = sum of d_i 2^(7-i) + 127 + b8, which is exact to 0.5 LSB for an ideal stage.
+
+Operation
+---------
+
+The bench clock has a 100 ns period, and each half is one half-phase (HP). Phase ph1 follows the clock high and ph2 the clock low, each delayed by the clock generator.
+
+.. list-table::
+   :header-rows: 1
+
+   * - HP
+     - Phase
+     - Set A
+     - Set B
+     - Decision at the end
+   * - 1
+     - ph1
+     - samples the pixel through bootstrapped switches
+     - amplifies zero (selection forced to vcm)
+     - discarded
+   * - 2
+     - ph2
+     - holds the pixel at gain 1
+     - samples
+     - d1
+   * - 3, 5, 7
+     - ph1
+     - samples
+     - amplifies r1, r3, r5
+     - d2, d4, d6
+   * - 4, 6, 8
+     - ph2
+     - amplifies r2, r4, r6
+     - samples
+     - d3, d5, d7
+   * - 9
+     - ph1
+     - samples
+     - amplifies r7
+     - b8 (upper comparator at zero)
+   * - 10
+     - ph2
+     - amplifies (discarded)
+     - samples vcm (clear)
+     - discarded
+
+While ``rst_n`` is low the logic holds ``sample`` and ``clear`` asserted, so set B samples vcm and amplifies zero in every period and no residue can grow before the first conversion. The first conversion starts at the first rising clock edge after ``rst_n`` rises, and its code is valid for one clock period at the start of the next conversion.
+
+Clock generator timing after each clock edge:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Event
+     - Nominal
+     - Limit
+   * - comparator reset pulse
+     - 0 to 3 ns
+     - at least 1 ns wide
+   * - decision latched
+     - 4.5 ns
+     - at least 4 ns before the early phase edge
+   * - logic clock edge (``clk_logic``)
+     - 6.5 ns
+     - at least 1 ns after the decision, 2 ns before the early edge
+   * - early phase edge (top-plate switches open)
+     - 10 ns
+     - 6 to 15 ns
+   * - main phase edge, then the other phase
+     - 10.5 ns, 12 ns
+     - non-overlap at least 0.8 ns
+
+The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vinp, vinn
+     - in
+     - held pixel, 0.4 to 0.8 V a side around 0.6 V
+   * - vrefp, vrefn, vcm
+     - in
+     - references 0.8 V, 0.4 V and 0.6 V from the sensor
+   * - ibias
+     - in
+     - 10 uA into the pin from the sensor's bias generator
+   * - clk
+     - in
+     - 10 MHz clock, 50 % duty cycle
+   * - rst_n
+     - in
+     - asynchronous reset of the logic, active low
+   * - code[7:0], valid
+     - out
+     - result and its strobe, one clock period long
+   * - vdd, vss
+     - supply
+     - 1.14 to 1.26 V
+
+Blocks
+------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Content
+   * - opamp
+     - NMOS telescopic input with split, degenerated tail, PMOS common-source output with cascoded NMOS sinks, Miller compensation with a nulling resistor, switched-capacitor CMFB with two refresh sets, one recharged in each phase
+   * - sccore
+     - sets A and B, each Cs = Cf = two 6x6 um cap_cmim units a side, transmission-gate switches with their drivers, two bootstrap circuits driving set A's four input switches
+   * - comparator
+     - dynamic comparator with a quarter-width reference pair and an SR latch, the reference pair moved to vcm by ``last``
+   * - refsel
+     - a decision latch for each set and the reference selection gates
+   * - clockgen
+     - delay line of long-channel inverters with MOS capacitors, NOR-gate non-overlap, reset pulse and set controls
+   * - logic (rtl/)
+     - sequencer and correction, cosimulated in ngspice through d_cosim and Verilator
+
+Results
+-------
+
+RESULTS_DATASHEET

@@ -1,0 +1,37 @@
+Design review
+=============
+
+The plan of nerpipe was reviewed before design work by reviewers who had only the specification and the plan. Each finding below was shown with a failing case, and the plan was fixed before the first circuit was drawn. The last column names the test or run that covers the finding, or the pending row that says it is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Eight three-level decisions with code = (D + 256) >> 1 put every transition a quarter LSB early, so an ideal stage errs from -0.25 to +0.75 LSB, and with a 60 dB opamp the input -0.39908 V gives code 1 against an ideal -0.20 (1.2 LSB).
+     - serious
+     - The last decision is binary. The logic asserts ``last`` in HP9 and HP10, which puts comp_hi's reference pair on vcm, so b8 = (r7 > 0) and code = sum of d_i 2^(7-i) + 127 + b8, exact to 0.5 LSB. The opamp gain target rises to 72 dB at 0.2 V a side.
+     - Converter bench inputs -0.3984 V, -0.7 mV and +0.399 V (row ``conversion``). The logic bench sweep of 4096 ideal-stage inputs is pending under ``logic-bench``.
+   * - The settling bench compared each residue with a ten times slower run, so errors compounded (own error plus twice the previous difference) and past r5 the two runs decided differently.
+     - serious
+     - Each phase is judged against the value its own set sampled in the same fast run, error_k = v_out(early edge) - (G v_held,k - G_d d_k Vref + o), with G, G_d and o fitted for each set from a slow run of two conversions. HP2 is included.
+     - ``tests/test_settling.py`` (0.1 mV of own error a phase in both sign orders, a lone late error, garbled and missing records). Settling bench at every corner.
+   * - Comparator kickback is invisible to a settling bench whose slow and fast runs share the reset timing, and only 5.5 ns separate the decision from the sampling edge.
+     - serious
+     - The slow fit reads the output just before each comparator reset, where it is free of kickback, and the fast run is read at the early phase edge. clockgen keeps at least 4 ns between decision and early edge at every corner. The kick left in a sampled residue is budgeted at 0.3 mV.
+     - Settling bench (row ``residue_settling``). The run with a comparator input pair four times wider, applied as a deliberate test bug to a copy, is pending under ``kickback-run``.
+   * - An input just past full scale drives every decision to +1, the residue diverges and the saturated summing node leaves charge that set A picks up in the next hold, 2 to 7 LSB in the next pixel.
+     - serious
+     - In HP10 set B samples vcm (logic signal ``clear``), and in HP1 refsel forces set B's selection to vcm, so the opamp returns to zero before HP2.
+     - Converter bench pairs +0.42 V then -0.39 V and -0.42 V then +0.39 V, figure ``overrange_error_lsb``.
+   * - The ENOB table counted kT/C once, although the pixel is sampled twice at gain 1 and the hold adds opamp noise, and gain errors of set B and finite gain add coherently.
+     - serious for the stretch row
+     - Noise is budgeted for each sampling event from .noise, hold included. The model prints the ENOB with nominal slow-corner figures and with the A/B differences at three times their limits, both signs.
+     - Pending under ``model`` (the model and its kT/C-only test of 7.93 bits are not built yet).
+   * - A 2 us start-up in every transient doubles a matching sample to 3 CPU-minutes, and the slow settling run was not counted.
+     - minor
+     - Every deck but startup starts from .ic values on the CMFB nodes and is settled within 0.5 us. The slow fit runs two conversions. CI prints each bench's CPU time.
+     - ``.ci/run`` prints the analysis time of every run.

@@ -1,0 +1,91 @@
+Error budget
+============
+
+The budgets below are the design targets of each block. The column of simulated figures names the run that made each figure. Every simulated figure comes from the schematic (transistors, junction areas from the kit, estimated wire loads); no layout has been extracted yet.
+
+Capacitors and noise
+--------------------
+
+Cs and Cf are each two 6x6 um cap_cmim units, about 110 fF. The kit gives each unit sigma(C)/C = 1 %/sqrt(area in um2), so one capacitor of two units has 0.12 % and the A/B gain difference has about 0.12 % sigma against the limit of 0.2 %. Differential kT/C on 220 fF a side is 0.19 mV rms, and the pixel is sampled twice at gain 1 (set A, then set B from the hold), so the noise budget counts each sampling event.
+
+Settling
+--------
+
+The amplification window is 48 ns. A 0.2 V step a side slews in about 2 ns, and tau = 1/(2 pi beta GBW) = 3.9 ns at beta = 0.41 and 100 MHz leaves a linear error below 0.5 mV, a third of the 1.5 mV limit. The kick that the comparators leave in a sampled residue is budgeted at 0.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Budget
+     - Simulated
+   * - opamp DC gain, every corner
+     - 72 dB
+     - SIM_GAIN
+   * - opamp GBW at ss_hot
+     - 100 MHz
+     - 117 MHz (block bench of the opamp, ss_hot)
+   * - phase margin, hold and amplify
+     - 60 deg
+     - SIM_PM
+   * - slew rate a side
+     - 100 V/us
+     - 82 V/us at ss_hot, 98 V/us at tt (block bench of the opamp)
+   * - residue own error at the early edge
+     - 1.5 mV
+     - SIM_SETTLE
+
+Code error at the slow corners
+------------------------------
+
+Quantization gives 0.5 LSB, finite gain at 72 dB 0.12 LSB near full scale, hold settling 0.1 LSB, systematic offset 0.1 LSB and the last decision's comparator offset (30 mV at r7) 0.07 LSB, for a worst case of 0.89 LSB against the limit of 1 LSB. The opamp offset is random, so it belongs to the matching figures and the input-referred offset, not to the nominal converter row.
+
+Power at typical
+----------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Budget (uW)
+     - Simulated (uW)
+   * - opamp with CMFB and bias
+     - 300
+     - 268 (opamp block bench, tt)
+   * - switch drivers and bootstrap circuits
+     - included below
+     - 10 (sccore block bench, tt)
+   * - clockgen, refsel and comparators
+     - 190
+     - SIM_DIGITAL
+   * - whole converter, analog supply
+     - 530 (limit 800)
+     - SIM_POWER
+
+ENOB at the slow corners
+------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Source
+     - mV rms, input-referred
+   * - quantization
+     - 0.90
+   * - kT/C of both gain-1 samplings and later ones, ss_hot
+     - 0.31
+   * - opamp noise in the hold and amplify phases (estimate from .noise)
+     - 0.35
+   * - settling at the 1.5 mV limit
+     - 0.40
+   * - finite gain (72 dB)
+     - 0.10
+   * - total, nominal parameters, 7.7 bits
+     - 1.10
+
+The ENOB is a figure of the Python model, which is not built yet, so no simulated column is given here.
+
+Offset difference of the sets
+-----------------------------
+
+The budget of 1.0 mV sigma, input-referred, is split into 0.3 mV of top-plate charge-injection mismatch, 0.1 mV of opamp offset times the difference in noise gain of the sets (top-plate parasitics of A and B equal within 5 fF) and 0.1 mV of kickback. The sccore block bench gives a top-plate parasitic of 41.0 fF on both sets at tt, and an A-B injection difference of 0.23 mV sigma at the output over three mismatch samples.

@@ -1,0 +1,77 @@
+Design failures
+===============
+
+Each entry is a run that failed while the design was made, with its cause and the fix.
+
+Opamp
+-----
+
+CMFB on the first-stage loads
+   Feeding the switched-capacitor CMFB into the first-stage PMOS loads gave positive feedback, because both stages invert and the capacitive sense does not. The CMFB now drives the output-stage NMOS sinks, and the first stage has its own common-mode amplifier.
+
+Opamp off in the AC bench
+   The stability bench settled with both outputs at 0 V, because a plain inductor from output to input tied the input common mode to the output common mode. DC feedback now comes from sources at vcm plus half the differential output, through 1 MH.
+
+Output common-mode offset of 28 mV
+   The sink replica used 0.6 um fingers against 4 um in the sinks and ran at a lower Vds. Finger widths are equal, the replica is cascoded and driven from x1p and x1n, and its width was trimmed.
+
+Gain of 70 dB at tt and 66 dB at ss_hot
+   NMOS intrinsic gain in this kit is only 15 to 40, even at L = 1 um, so plain sinks limited the second stage. The sinks are cascoded and the first stage runs at a lower current density.
+
+Slew of 57 V/us a side at ss_hot
+   Each side gets half the tail current, so slew over GBW is 2 pi over gm/Id. A degenerated split tail of 24 uA raised slew to 82 to 102 V/us, which is still short of 100 V/us at the slow corners.
+
+Gain of 71.8 dB at ff_hot
+   With low-corner resistors the resistor-set Vds put the loads and sinks in triode. The bias resistors are larger and the sinks wider.
+
+Negative gain under mismatch
+   First-stage loads cross-coupled to both outputs turned mismatch into a differential conductance larger than the stage's own output conductance. The loads are plain current sources, held by a gate-input common-mode amplifier.
+
+Output stage at 114 uA
+   The common-mode amplifier left x1 22 to 34 mV low, because its transistors ran at unequal drain voltages. A cascoded diode and a dummy cascoded load equalise them.
+
+CMFB recovery over 1 us
+   0.7 pF of sink gate on cmfb against 16 fF refresh capacitors moved it about 2 % a phase. Half of each sink now sits on cmref, and the refresh capacitors are 31 fF, so start-up takes 0.26 to 0.32 us.
+
+Operating point with every CMFB switch open
+   With both phases low at t = 0 the CMFB capacitors floated, the operating point failed and ngspice fell back to a transient operating point. The opamp benches hold ph1 high from t = 0.
+
+Singular matrix at zn at ss_hot
+   The Miller resistor node had no DC path in the AC bench. The opamp decks set rshunt to 1e12 Ohm.
+
+Capacitor sets and switches
+---------------------------
+
+Mid-rail transmission gate at L = 0.13 um
+   It measured 52 kOhm um at 0.6 V at ss_cold, because both devices sit at threshold. Mid-rail switches use L = 0.25 to 0.3 um (about 15 kOhm um), and every RC is checked at ss_cold.
+
+Bootstrap capacitor bottom at -0.29 V
+   The bottom floated at turn-on while the top shared charge with the gate, which put 1.46 V on one device. The bottom clamp now releases about 0.4 ns late through a slow pull-down and engages at once at turn-off.
+
+Clamp node kicked by control edges
+   The long-L pull-down's gate-channel capacitance kicked the clamp node to -0.25 V and +1.3 V. A short switching device now sits in series with a long device whose gate is on vdd.
+
+Output switch RC of 0.49 ns at ss_cold
+   Five switches on each bottom node add 56 fF, so 6 um output switches were too small. The output switches are a separate 10 um cell, and the reference switches stay at 6 um.
+
+Summing-node parasitic of 50 fF
+   Most of it was the channel of a 3/3 um summing switch. An NMOS-heavy 3/1 um switch, 5 kOhm at ss_cold, brought it to 41 fF.
+
+Common-mode step of -31 mV on the top plate
+   An NMOS-heavy vcm switch (12/4 um) injected unequal charge. Equal 10/10 um widths leave -16 mV at tt, equal on both sets.
+
+Measurement sources that broke the operating point
+   ``.meas ... par('10m/i(V)')`` created behavioural sources that blew up at the operating point. The arithmetic moved to ``let`` inside ``.control``.
+
+Converter decks
+---------------
+
+Operating point of the whole converter
+   Gmin and source stepping failed on the whole converter and ngspice fell back to a transient operating point, which cost minutes and left the latches in arbitrary states. The converter decks now start with ``uic`` from the .ic values of the CMFB and summing nodes, and the reset period lets the bias settle.
+
+Run time four times too long
+   XSPICE cuts the truncation tolerance to 1 when a circuit holds code models, which more than doubled the converter's run time, and the absolute tolerances were tighter than any figure needs. The decks restore the default with ``set xtrtol=7`` and relax vntol, abstol and chgtol.
+
+Zero rows after linearize
+   ``linearize`` wrote zeros for the last 20 ns of a run, which looked like a code and a sampling edge. The decks write the simulator's own time points.
+

@@ -1,0 +1,62 @@
+# nerpipe
+
+nerpipe is an 8-bit, 2 MS/s cyclic ADC for the column of a CMOS image sensor, on IHP SG13G2 with sg13_lv devices at 1.14 to 1.26 V and -20 to 85 C. One fully differential 1.5-bit stage is reused for every bit. Its two capacitor sets, A and B, take turns (double sampling), so the opamp amplifies in both halves of every clock period and a conversion takes ten half-phases of a 10 MHz clock. Redundant sign digit correction in the SystemVerilog logic absorbs comparator offsets up to a quarter of the reference.
+
+```
+          vinp/vinn (held pixel)        vrefp vrefn vcm  ibias
+               |                              |    |      |
+        +------v------------------------------v----v------v---------+
+        | sccore: set A (bootstrapped input)  |  opamp (two-stage,  |
+        |         set B, stage switches       |<->  SC CMFB x2)     |
+        |         DAC switches, 16 cap_cmim   |                     |
+        +-----^--------------^----------------+---------+-----------+
+              | switch       | DAC select           outp/outn
+              | controls     |                          |
+        +-----+----+   +-----+-----+   dec_hi   +-------v--------+
+  clk ->| clockgen |-->|  refsel   |<-----------| comparator x2   |
+        +--+---^---+   | set A/B   |   dec_lo   | +Vref/4 -Vref/4 |
+           |   |       | latches   |            +-------^---------+
+           |   |       +-----+-----+                    | comp_rst
+           |   +-------------|--------------------------+
+           v   sample, hold, | decisions A/B
+               last, clear   |
+        +--------------------v--+
+        | logic (SystemVerilog) |--> code[7:0], valid
+        +-----------------------+
+```
+
+Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0.6 V), so the LSB is 3.125 mV. The code of an input v is ideally (v + 0.4 V)/LSB - 0.5, and the code is valid one conversion after the pixel is sampled. The operation, ports and budgets are described in [doc/datasheet.rst](doc/datasheet.rst), the error budgets in [doc/error_budget.rst](doc/error_budget.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst) and the failures met during design in [doc/failures.rst](doc/failures.rst).
+
+## Results
+
+RESULTS_TABLE
+
+## Getting started
+
+You need the tools listed below on the machine. Two commands do all the set-up (a Python environment under build/ and the cosimulation library of the logic):
+
+```
+make sim      # the whole converter at typical: input, code, ideal code and error of each conversion
+make check    # the tests, then signoff run on every configuration in signoff/, then the pending list
+```
+
+| Tool | Used for |
+|---|---|
+| ngspice 45 with XSPICE and d_cosim | every bench |
+| Verilator and g++ | the logic in d_cosim (`ngspice vlnggen`) |
+| IHP SG13G2 PDK under `$PDK_ROOT` | device models |
+| `signoff` | sign-off of every configuration in signoff/ |
+| Python 3 with venv | measurement code and its tests (numpy and pytest are installed into build/venv) |
+
+`signoff run signoff/nerpipe.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), each with its reason. While designing, `signoff sim signoff/nerpipe.toml BENCH --corner tt` runs one bench at one corner.
+
+## Layout of the repository
+
+| Folder | Content |
+|---|---|
+| cells/ | one SPICE subcircuit a block; stage.spice and nerpipe.spice are the levels above |
+| rtl/ | sequencer and correction logic, and its d_cosim wrapper |
+| benches/ | ngspice decks judged by signoff, and block-alone decks under benches/block/ |
+| nerpipe/ | measurement code run after the decks |
+| tests/ | tests of the measurement code |
+| signoff/ | the locked limits, the configuration and the pending list |
