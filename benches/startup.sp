@@ -41,13 +41,26 @@ vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 .control
 run
 let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
-meas tran last_out when cm_error=0.02 cross=last
-meas tran final_error find cm_error at=2.5u
-* Count from the end of the 100 ns ramp; a run that ends outside the band never settled.
-let settle_us = (last_out - 100n) * 1e6
-if final_error > 0.02
+
+* Read the common mode 1 ns before every clock edge, where each phase has settled, and
+* keep the last reading outside 20 mV. The edges follow the 100 ns ramp every 50 ns.
+let edge = 124n
+let outside = 0
+while edge < 2.45u
+  meas tran cm_at_edge find cm_error at=$&edge
+  if cm_at_edge > 0.02
+    let outside = edge
+  end
+  let edge = edge + 50n
+end
+let settle_us = (124n - 100n) * 1e6
+if outside > 0
+  let settle_us = (outside + 50n - 100n) * 1e6
+end
+if outside > 2.3u
   let settle_us = 1e3
 end
+meas tran final_error find cm_error at=2.474u
 let final_mv = final_error * 1e3
 echo "settle_us = $&settle_us"
 echo "final_cm_error_mv = $&final_mv"
