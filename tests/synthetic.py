@@ -66,15 +66,7 @@ def stage_record(path, inputs, half=50 * NS, gains=(2.0, 2.0), dac=(1.0, 1.0), o
             previous = target
             vout_edge = target + error
     span("rst", lead + len(inputs) * 10 * half, lead + len(inputs) * 10 * half + 3 * NS)
-    for name in drop:
-        columns.pop(name)
-    names = list(columns)
-    table = np.column_stack([time] + [columns[name] for name in names])
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *names]), comments="")
-    if garble:
-        text = open(path).read().split("\n")
-        text[garble] = text[garble].replace("e", "x", 1)
-        open(path, "w").write("\n".join(text))
+    write(path, time, columns, drop, garble)
 
 
 def converter_record(path, inputs, codes, period=500 * NS, drop=(), garble=None, midlevel=None):
@@ -93,9 +85,12 @@ def converter_record(path, inputs, codes, period=500 * NS, drop=(), garble=None,
             columns[f"code{bit}"][shown] = HIGH * ((codes[index] >> bit) & 1)
     if midlevel is not None:
         columns["code3"][time > midlevel] = HIGH / 2
-    for name in drop:
-        columns.pop(name)
-    names = list(columns)
+    write(path, time, columns, drop, garble)
+
+
+def write(path, time, columns, drop=(), garble=None):
+    """Write the columns as wrdata does, less those dropped, with one value garbled where asked."""
+    names = [name for name in columns if name not in drop]
     table = np.column_stack([time] + [columns[name] for name in names])
     np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *names]), comments="")
     if garble:
