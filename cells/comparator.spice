@@ -18,13 +18,13 @@ XMtcnn vcm last gn vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 XMtcnp vcm last_b gn vdd sg13_lv_pmos w=0.5u l=0.13u ng=1
 
 * Switch the tail
-XMtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ pulls the pair sources near ground
+XMtail tail clk vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ sized with the pair, a wider tail lowers the threshold
 
 * Compare the inputs, four units a side
-* The unit length of 0.18 um holds the threshold within 9 mV of Vref/4 over
+* The unit length of 0.18 um holds the threshold within 11 mV of Vref/4 over
 * corners. At 0.13 um the threshold reads up to 28 mV high and at 0.25 um up to
 * 15 mV low, as the reference pair leaves its square-law region.
-XMip1 xp inp tail vss sg13_lv_nmos w=1u l=0.18u ng=1 $ 4 units
+XMip1 xp inp tail vss sg13_lv_nmos w=1u l=0.18u ng=1 $ width for offset, 10 fF of input
 XMip2 xp inp tail vss sg13_lv_nmos w=1u l=0.18u ng=1
 XMip3 xp inp tail vss sg13_lv_nmos w=1u l=0.18u ng=1
 XMip4 xp inp tail vss sg13_lv_nmos w=1u l=0.18u ng=1
@@ -38,7 +38,7 @@ XMrn xp gn tail vss sg13_lv_nmos w=1u l=0.18u ng=1 $ 1 unit, threshold (refp-ref
 XMrp xn gp tail vss sg13_lv_nmos w=1u l=0.18u ng=1
 
 * Regenerate
-XMlp dp dn xp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ 2x unit, fast regeneration
+XMlp dp dn xp vss sg13_lv_nmos w=1u l=0.13u ng=1 $ regenerates in about 0.3 ns
 XMln dn dp xn vss sg13_lv_nmos w=1u l=0.13u ng=1
 XMup dp dn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 XMun dn dp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1

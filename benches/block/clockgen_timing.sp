@@ -1,7 +1,7 @@
 clockgen timing
 .option method=gear reltol=1e-4
 
-* Supplies, one a block for its power
+* Supply each block apart, to read its power
 Vddc vddc 0 {vdd}
 Vddr vddr 0 {vdd}
 Vddk vddk 0 {vdd}
@@ -9,11 +9,11 @@ Vrefp vrefp 0 0.8
 Vrefn vrefn 0 0.4
 Vcm vcm 0 0.6
 
-* Bench clock, 10 MHz, rising at 20 ns
+* Drive the bench clock, 10 MHz, rising at 20 ns
 Vclk clk_in 0 pulse(0 {vdd} 20n 0.2n 0.2n 49.8n 100n)
 Rclk clk_in clk 50
 
-* Logic, 7 ns after the clock edges
+* Change the logic levels 7 ns after the clock edges
 Vsmp smp_in 0 pwl(0 0 227n 0 227.2n {vdd} 327n {vdd} 327.2n 0)
 Vhld hld_in 0 pwl(0 0 277n 0 277.2n {vdd} 377n {vdd} 377.2n 0)
 Vclr clr_in 0 pwl(0 0 377n 0 377.2n {vdd} 477n {vdd} 477.2n 0)
@@ -25,7 +25,8 @@ Rlst lst_in last 200
 
 Xdut clk sample hold clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr comp_rst clk_logic vddc 0 clockgen
 
-* Comparators, inputs flipped 20 ns before each edge; comp_hi makes its last decision at 1 mV
+* Place both comparators, with inputs flipped 20 ns before each edge
+* Note that comp_hi makes its last decision at 1 mV, the slowest case.
 Vhp hp_in 0 pulse(0.5995 0.6005 0 0.2n 0.2n 49.8n 100n)
 Vhn hn_in 0 pulse(0.6005 0.5995 0 0.2n 0.2n 49.8n 100n)
 Vlp lp_in 0 pulse(0.535 0.665 0 0.2n 0.2n 49.8n 100n)
@@ -39,7 +40,8 @@ Xlo lp ln vrefn vrefp vcm 0 comp_rst dec_lo dec_lo_b vddk 0 comparator
 
 Xsel dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vddr 0 refsel
 
-* Loads: sccore switch drivers 10 fF of gate and 20 fF of wire each, opamp CMFB drivers 10 fF on ph1/ph2
+* Load the phases and controls with sccore switch drivers, 10 fF of gate and
+* 20 fF of wire each, and ph1 and ph2 with the opamp CMFB drivers, 10 fF
 Cwph1 ph1 0 40f
 Cwph2 ph2 0 40f
 Cwph1e ph1e 0 30f
@@ -50,7 +52,8 @@ Cwacfo a_cfo 0 30f
 Cwbcso b_cso 0 30f
 Cwbcfo b_cfo 0 30f
 Cwbclr b_clr 0 30f
-* Loads: 20 fF of wire to the comparators, 10 fF of logic, refsel outputs as in its own bench
+* Load comp_rst with 20 fF of wire, clk_logic with 10 fF of logic, and the
+* refsel outputs as in its own bench
 Cwrst comp_rst 0 20f
 Cwlogic clk_logic 0 10f
 Cwarp a_rp 0 25f
@@ -68,14 +71,14 @@ Cwdlb dec_lo_b 0 5f
 
 .tran 20p 440n
 
-* Clock edges
+* Find the clock edges
 .meas tran t_r when v(clk)=0.6 rise=3
 .meas tran t_f when v(clk)=0.6 fall=3
 .meas tran t_r2 when v(clk)=0.6 rise=4
 .meas tran t_f2 when v(clk)=0.6 fall=4
 .meas tran t_r3 when v(clk)=0.6 rise=5
 
-* Rising edge
+* Time the events of the rising edge
 .meas tran r_rst_on when v(comp_rst)={vdd/2} rise=1 td=215n
 .meas tran r_rst_off when v(comp_rst)={vdd/2} fall=1 td=215n
 .meas tran r_dec_hi when v(dec_hi)={vdd/2} rise=1 td=215n
@@ -86,7 +89,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran r_ph1 when v(ph1)={vdd/2} rise=1 td=215n
 .meas tran r_ph1e when v(ph1e)={vdd/2} rise=1 td=215n
 
-* Falling edge
+* Time the events of the falling edge
 .meas tran f_rst_on when v(comp_rst)={vdd/2} rise=1 td=265n
 .meas tran f_rst_off when v(comp_rst)={vdd/2} fall=1 td=265n
 .meas tran f_dec_hi when v(dec_hi)={vdd/2} fall=1 td=265n
@@ -97,7 +100,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran f_ph2 when v(ph2)={vdd/2} rise=1 td=265n
 .meas tran f_ph2e when v(ph2e)={vdd/2} rise=1 td=265n
 
-* Later edges, for the controls that fall there
+* Time the phases of later edges, where other controls fall
 .meas tran r2_early when v(ph2e)={vdd/2} fall=1 td=315n
 .meas tran r2_main when v(ph2)={vdd/2} fall=1 td=315n
 .meas tran f2_early when v(ph1e)={vdd/2} fall=1 td=365n
@@ -105,7 +108,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran r3_early when v(ph2e)={vdd/2} fall=1 td=415n
 .meas tran r3_main when v(ph2)={vdd/2} fall=1 td=415n
 
-* Control edges
+* Time the control edges
 .meas tran c_bcso_r when v(b_cso)={vdd/2} fall=1 td=215n
 .meas tran c_bcfo_r when v(b_cfo)={vdd/2} fall=1 td=215n
 .meas tran c_acfo_r when v(a_cfo)={vdd/2} fall=1 td=215n
@@ -124,7 +127,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran c_brp_f2 when v(b_rp)={vdd/2} fall=1 td=365n
 .meas tran c_bclr_r3 when v(b_clr)={vdd/2} fall=1 td=415n
 
-* Event times after the clock edge
+* Print the event times after the clock edge
 .meas tran rise_rst_on_ns param='1e9*(r_rst_on-t_r)'
 .meas tran rise_rst_off_ns param='1e9*(r_rst_off-t_r)'
 .meas tran rise_decision_ns param='1e9*(max(r_dec_hi,r_dec_lo)-t_r)'
@@ -140,7 +143,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran fall_main_ns param='1e9*(f_main-t_f)'
 .meas tran fall_other_ns param='1e9*(min(f_ph2,f_ph2e)-t_f)'
 
-* Limits
+* Print the margins that the limits bound
 .meas tran rst_width_ns param='1e9*min(r_rst_off-r_rst_on,f_rst_off-f_rst_on)'
 .meas tran decision_to_early_ns param='1e9*min(r_early-max(r_dec_hi,r_dec_lo),f_early-max(f_dec_hi,f_dec_lo))'
 .meas tran decision_to_logic_ns param='1e9*min(r_logic-max(r_dec_hi,r_dec_lo),f_logic-max(f_dec_hi,f_dec_lo))'
@@ -150,7 +153,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran early_to_main_ns param='1e9*min(min(r_main-r_early,f_main-f_early),min(min(r2_main-r2_early,f2_main-f2_early),r3_main-r3_early))'
 .meas tran nonoverlap_ns param='1e9*min(min(r_ph1-r_main,r_ph1e-r_main),min(f_ph2-f_main,f_ph2e-f_main))'
 
-* Controls: after the early phase, and close to the main phase
+* Check that the controls fall after the early phase and close to the main one
 .meas tran ctl_r param='min(min(c_bcso_r,c_bcfo_r),min(c_acfo_r,c_arn_r))-r_early'
 .meas tran ctl_f param='min(min(c_asmp_f,c_brc_f),c_bcfo_f)-f_early'
 .meas tran ctl_r2 param='min(min(c_acso_r2,c_acfo_r2),c_bcso_r2)-r2_early'
@@ -165,7 +168,7 @@ Cwdlb dec_lo_b 0 5f
 .meas tran control_lag_ns param='1e9*max(max(max(lag_r,lag_f),max(lag_r2,lag_f2)),max(lag_on,c_bclr_r3-r3_main))'
 .meas tran select_lag_ns param='1e9*max(max(c_arn_r-r_main,c_brc_f-f_main),c_brp_f2-f2_main)'
 
-* Power over two clock periods
+* Measure the power over two clock periods
 .meas tran ic avg i(Vddc) from=220n to=420n
 .meas tran ir avg i(Vddr) from=220n to=420n
 .meas tran ik avg i(Vddk) from=220n to=420n

@@ -1,14 +1,14 @@
 refsel cases
 .option method=gear reltol=1e-4
 
-* Supply
+* Supply the block
 Vdd vdd 0 {vdd}
 
-* Phases as the clock generator makes them, 100 ns clock
+* Drive the phases as the clock generator does, 100 ns clock
 Vph1 ph1_in 0 pwl(0n 0 12n 0 12.2n {vdd} 60.5n {vdd} 60.7n 0 112n 0 112.2n {vdd} 160.5n {vdd} 160.7n 0 212n 0 212.2n {vdd} 260.5n {vdd} 260.7n 0 312n 0 312.2n {vdd} 360.5n {vdd} 360.7n 0 412n 0 412.2n {vdd} 460.5n {vdd} 460.7n 0 512n 0 512.2n {vdd} 560.5n {vdd} 560.7n 0 612n 0 612.2n {vdd} 660.5n {vdd} 660.7n 0)
 Vph2 ph2_in 0 pwl(0n {vdd} 10.5n {vdd} 10.7n 0 62n 0 62.2n {vdd} 110.5n {vdd} 110.7n 0 162n 0 162.2n {vdd} 210.5n {vdd} 210.7n 0 262n 0 262.2n {vdd} 310.5n {vdd} 310.7n 0 362n 0 362.2n {vdd} 410.5n {vdd} 410.7n 0 462n 0 462.2n {vdd} 510.5n {vdd} 510.7n 0 562n 0 562.2n {vdd} 610.5n {vdd} 610.7n 0 662n 0 662.2n {vdd})
 
-* Decisions 4.5 ns and logic 7 ns after each clock edge
+* Change the decisions 4.5 ns and the logic 7 ns after each clock edge
 Vhi hi_in 0 pwl(0n 0 4.5n 0 4.7n {vdd} 154.5n {vdd} 154.7n 0 354.5n 0 354.7n {vdd} 504.5n {vdd} 504.7n 0)
 Vlo lo_in 0 pwl(0n 0 4.5n 0 4.7n {vdd} 254.5n {vdd} 254.7n 0 454.5n 0 454.7n {vdd} 504.5n {vdd} 504.7n 0 654.5n 0 654.7n {vdd})
 Vsmp smp_in 0 pwl(0n 0 7n 0 7.2n {vdd} 107n {vdd} 107.2n 0 507n 0 507.2n {vdd} 607n {vdd} 607.2n 0)
@@ -22,21 +22,23 @@ Rhold hld_in hold 200
 
 Xdut dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vdd 0 refsel
 
-* Switch drivers, 10 fF of gate and 15 fF of wire a select; logic inputs
+* Load the selects with switch drivers, 10 fF of gate and 15 fF of wire
 Cwa_rp a_rp 0 25f
 Cwa_rc a_rc 0 25f
 Cwa_rn a_rn 0 25f
 Cwb_rp b_rp 0 25f
 Cwb_rc b_rc 0 25f
 Cwb_rn b_rn 0 25f
+
+* Load the latch outputs with 15 fF of wire and logic
 Cwdec_a_hi dec_a_hi 0 15f
 Cwdec_a_lo dec_a_lo 0 15f
 Cwdec_b_hi dec_b_hi 0 15f
 Cwdec_b_lo dec_b_lo 0 15f
 
-.tran 10p 700n
+.tran 20p 700n
 
-* Selects in the middle of each phase
+* Read the selects in the middle of each phase, the latches at clk_logic
 .meas tran b_rp_36 find v(b_rp) at=36n
 .meas tran b_rc_36 find v(b_rc) at=36n
 .meas tran b_rn_36 find v(b_rn) at=36n
@@ -117,7 +119,7 @@ Cwdec_b_lo dec_b_lo 0 15f
 .meas tran wrong5 param='(b_rp_636>vdd/2)+(b_rc_636>vdd/2)+(b_rn_636<vdd/2)+(a_rp_686>vdd/2)+(a_rc_686<vdd/2)+(a_rn_686>vdd/2)+(dec_b_hi_607>vdd/2)+(dec_b_lo_607>vdd/2)+(dec_a_hi_657>vdd/2)+(dec_a_lo_657<vdd/2)'
 .meas tran wrong_levels param='wrong0+wrong1+wrong2+wrong3+wrong4+wrong5'
 
-* Overlap of two selects of one set, and any select while its phase is low
+* Find any overlap of two selects of one set, or a select high while its phase is low
 .meas tran ovl_a max par('max(max(min(v(a_rp),v(a_rc)),min(v(a_rp),v(a_rn))),min(v(a_rc),v(a_rn)))') from=1n
 .meas tran ovl_b max par('max(max(min(v(b_rp),v(b_rc)),min(v(b_rp),v(b_rn))),min(v(b_rc),v(b_rn)))') from=1n
 .meas tran overlap_v param='max(ovl_a,ovl_b)'
@@ -137,12 +139,13 @@ Cwdec_b_lo dec_b_lo 0 15f
 .meas tran idle_b6 max par('v(b_rp)+v(b_rc)+v(b_rn)') from=661.5n to=699n
 .meas tran idle_max_v param='max(idle_a0,max(idle_a1,max(idle_a2,max(idle_a3,max(idle_a4,max(idle_a5,max(idle_a6,max(idle_b0,max(idle_b1,max(idle_b2,max(idle_b3,max(idle_b4,max(idle_b5,idle_b6)))))))))))))'
 
-* Delay of the selects after the phases
+* Time the selects after the phases
 .meas tran t_arc_off trig v(ph2) val={vdd/2} fall=3 targ v(a_rc) val={vdd/2} fall=1
 .meas tran t_brp_off trig v(ph1) val={vdd/2} fall=2 targ v(b_rp) val={vdd/2} fall=1
 .meas tran t_arc_on trig v(ph2) val={vdd/2} rise=2 targ v(a_rc) val={vdd/2} rise=1
+.meas tran select_delay_ns param='1e9*max(max(t_arc_off,t_brp_off),t_arc_on)'
 
-* Power
+* Measure the power
 .meas tran idd avg i(Vdd) from=0 to=700n
 .meas tran power_uw param='-1e6*idd*vdd'
 .end
