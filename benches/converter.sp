@@ -78,6 +78,8 @@ let code0 = v(code0)
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt vin sample valid code7 code6 code5 code4 code3 code2 code1 code0
+* Quit here, because batch mode would otherwise run the whole analysis a second time.
+quit
 .endc
 
 .end

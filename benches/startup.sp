@@ -64,6 +64,8 @@ meas tran final_error find cm_error at=2.474u
 let final_mv = final_error * 1e3
 echo "settle_us = $&settle_us"
 echo "final_cm_error_mv = $&final_mv"
+* Quit here, because batch mode would otherwise run the whole analysis a second time.
+quit
 .endc
 
 .end
