@@ -130,4 +130,37 @@ Blocks
 Results
 -------
 
-RESULTS_DATASHEET
+The figures measured against the specification, with the run that made each, are in the results table of the README. The block benches give these further figures at typical, from the schematic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Value
+     - Bench
+   * - opamp GBW, loaded, ss_hot
+     - 117 MHz
+     - opamp block bench
+   * - opamp slew rate a side, ss_hot / tt
+     - 82 / 98 V/us
+     - opamp block bench
+   * - opamp input noise at 1 MHz / 10 MHz
+     - 56 / 34 nV/sqrt(Hz)
+     - benches/block/opamp_noise.sp
+   * - comparator thresholds, tt
+     - +92.2 mV, -91.8 mV, 0.17 mV with last
+     - benches/block/comparator_threshold.sp
+   * - comparator offset sigma, six samples
+     - 9.7 mV (upper), 6.7 mV (lower), 2.5 mV (last)
+     - benches/block/comparator_threshold.sp
+   * - early phase edge after the clock edge, tt / ss_hot
+     - 10.1 / 14.1 ns
+     - benches/block/clockgen_timing.sp
+   * - non-overlap, worst over corners
+     - 1.24 ns (ff, -20 C)
+     - benches/block/clockgen_timing.sp
+   * - top-plate parasitic of each set
+     - 41.0 fF, equal on A and B
+     - benches/block/sccore_switches.sp
+
+The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 28 mismatch samples of run A the input-referred offset of set A had a sigma of 5.3 mV, which appears as fixed-pattern noise between columns. No area is reported until the stage is drawn.

@@ -21,19 +21,19 @@ The amplification window is 48 ns. A 0.2 V step a side slews in about 2 ns, and 
      - Simulated
    * - opamp DC gain, every corner
      - 72 dB
-     - SIM_GAIN
+     - 74.3 dB worst, at ff_hot (run A of the README)
    * - opamp GBW at ss_hot
      - 100 MHz
      - 117 MHz (block bench of the opamp, ss_hot)
    * - phase margin, hold and amplify
      - 60 deg
-     - SIM_PM
+     - 63.5 deg worst, hold at ff_hot (run A)
    * - slew rate a side
      - 100 V/us
      - 82 V/us at ss_hot, 98 V/us at tt (block bench of the opamp)
    * - residue own error at the early edge
      - 1.5 mV
-     - SIM_SETTLE
+     - 0.78 mV worst, at ss_cold (run A)
 
 Code error at the slow corners
 ------------------------------
@@ -57,10 +57,10 @@ Power at typical
      - 10 (sccore block bench, tt)
    * - clockgen, refsel and comparators
      - 190
-     - SIM_DIGITAL
+     - 25 for clockgen and refsel, 2.4 for both comparators (block benches, tt)
    * - whole converter, analog supply
      - 530 (limit 800)
-     - SIM_POWER
+     - 341 (converter bench at tt, run C of the README)
 
 ENOB at the slow corners
 ------------------------

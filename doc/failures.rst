@@ -69,9 +69,36 @@ Converter decks
 Operating point of the whole converter
    Gmin and source stepping failed on the whole converter and ngspice fell back to a transient operating point, which cost minutes and left the latches in arbitrary states. The converter decks now start with ``uic`` from the .ic values of the CMFB and summing nodes, and the reset period lets the bias settle.
 
-Run time four times too long
-   XSPICE cuts the truncation tolerance to 1 when a circuit holds code models, which more than doubled the converter's run time, and the absolute tolerances were tighter than any figure needs. The decks restore the default with ``set xtrtol=7`` and relax vntol, abstol and chgtol.
+Relaxed absolute tolerances
+   Relaxing vntol, abstol and chgtol shortened the runs, but a 1.1 us converter run then stopped with "timestep too small" at a comparator decision, where the same run with the default absolute tolerances went through. The decks keep the defaults with reltol = 1e-3.
 
 Zero rows after linearize
    ``linearize`` wrote zeros for the last 20 ns of a run, which looked like a code and a sampling edge. The decks write the simulator's own time points.
+
+Comparators, reference selection and clock generator
+----------------------------------------------------
+
+Comparator hysteresis
+   A NAND SR latch directly on the StrongARM nodes moved the thresholds by 3 to 31 mV in the direction of the input ramp, because the NAND input capacitance depends on the held state. An inverter on each of dp and dn now drives a NOR SR latch, and the zero threshold reads 0.17 mV.
+
+Comparator threshold off over corners
+   With 0.25 um units the threshold read 85 to 91 mV and with 0.13 um 105 to 128 mV, because the reference pair, 0.4 V apart, leaves its square-law region. Units of L = 0.18 um give 90 to 99 mV at every corner.
+
+Comparator offset of 9 to 13 mV sigma
+   With 0.5 um units the reference unit's mismatch was scaled by its large overdrive. Units are 1 um wide (9.7 fF of input), and the tail was cut to 1 um because a wider tail lowered the threshold to 78 mV.
+
+Non-overlap of 0.56 ns
+   The feedback delay of the non-overlap loop was a bare long-channel inverter. A delay stage loaded by a MOS capacitor gives 1.24 to 2.08 ns over corners.
+
+Timestep too small at the comparator decision
+   The converter deck stopped with "timestep too small" 3 to 4 ns after a clock edge at ss_hot (and the start-up deck at ss_cold), where the comparators decide and the decision latches of set A or B follow them into the adc_bridge of the logic. The same deck without the cosimulated logic ran through, and so did the same deck with the bridge's input delay raised from 0.1 ns to 1 ns or with an RC filter ahead of the bridge. The bridge now has 1 ns of input delay, which stands for the logic's input buffer; the logic clock still comes 2.5 ns before the early phase edge at every corner.
+
+Every converter deck ran twice
+   Batch mode runs the netlist's analysis again after the control section, so the converter and start-up decks took twice their time. Both decks now end their control section with ``quit``.
+
+Truncation tolerance and XSPICE
+   XSPICE cuts the truncation tolerance to 1 when a circuit holds code models. Restoring 7 with ``set xtrtol`` halved the run time but stopped the converter with "timestep too small" at the bootstrap switches' turn-off, so the default stays.
+
+Comparator nodes without wiring capacitance
+   The "timestep too small" stops at comparator decisions came back with the 1 ns bridge delay, in the start-up deck at ss_cold (1.88 us) and the converter deck at ff_hot (1.68 us). Both runs went through their failure points once 0.5 to 1 fF of estimated wiring was put on the comparator's regenerating nodes (dp, dn, xp, xn, tail, sp, sn), which the schematic lacks. The wiring is not yet in the comparator cell, because the converter runs at every corner have to be repeated with it, so the two failing runs stay open in the pending list.
 
