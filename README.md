@@ -33,19 +33,19 @@ All figures come from the schematic (transistors with the kit's junction areas a
 
 | Row of the specification | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Residue own settling error | at most 1.5 mV | 0.24 | 0.78 | 0.47 | 0.27 | A |
+| Residue own settling error | at most 1.5 mV | 0.253 | 0.781 | 0.465 | stopped | D |
 | Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.4 | 79.0 | 74.8 | 74.3 | A |
 | Phase margin, hold and amplify | at least 60 deg | 70.3 | 78.1 | 73.4 | 63.5 | A |
 | CMFB phase margin | at least 45 deg | 84.4 | 84.3 | 83.0 | 82.1 | A |
 | Start-up of the output common mode | at most 2 us | 0.274 | stopped | 0.274 | 0.224 | B |
-| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.72 (28 samples) | | | | A |
-| Set A/B gain difference, sigma | at most 0.2 % | 0.096 (28 samples) | | | | A |
-| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.636 (C) | running | stopped | stopped | B, C |
-| Code after an over-range input | 1 LSB (design review) | 117.3 | | | | C |
+| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.61 (15 samples, one stopped) | | | | D |
+| Set A/B gain difference, sigma | at most 0.2 % | 0.073 (15 samples, one stopped) | | | | D |
+| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.636 (C) | 0.66 | stopped | stopped | B, C |
+| Code after an over-range input | 1 LSB (design review) | 117.3 | 61.3 | | | B, C |
 | Power of the analog supply | at most 0.8 mW | 0.341 | | | | C |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
 
-Run A is `signoff run signoff/nerpipe.toml` on a clean clone of commit f18fdbb, which was stopped before its converter runs had finished. Its decks gave the logic's input bridge 0.1 ns of delay; the later commits raise it to 1 ns and change nothing else in these benches. Run B is `signoff sim signoff/nerpipe.toml converter --corner ss_cold,ss_hot,ff_hot` and `signoff sim signoff/nerpipe.toml startup` on commit 90845fa. Run C is the converter bench at tt with the same circuits and decks, run by `signoff sim` before the decks ended their control section with `quit`; its codes were read with `python -m nerpipe.conversion` from the record of its first analysis. "stopped" marks a run that ngspice stopped with "timestep too small" at a comparator decision (see doc/failures.rst). The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending).
+Run A is `signoff run signoff/nerpipe.toml` on a clean clone of commit f18fdbb, which was stopped before its converter runs had finished. Its decks gave the logic's input bridge 0.1 ns of delay; the later commits raise it to 1 ns and change nothing else in these benches. Run B is `signoff sim signoff/nerpipe.toml converter --corner ss_cold,ss_hot,ff_hot` and `signoff sim signoff/nerpipe.toml startup` on commit 90845fa. Run C is the converter bench at tt with the same circuits and decks, run by `signoff sim` before the decks ended their control section with `quit`; its codes were read with `python -m nerpipe.conversion` from the record of its first analysis. Run D is `signoff sim signoff/nerpipe.toml settling` and `signoff sim signoff/nerpipe.toml matching --samples 30 -j 3` on commit 90845fa; the matching run was read after 16 of its 30 samples. "stopped" marks a run that ngspice stopped with "timestep too small" at a comparator decision (see doc/failures.rst). The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending).
 
 ## Getting started
 
