@@ -29,7 +29,7 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 ## Results
 
-All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Runs A and B are named below the table.
+All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. The runs are named below the table.
 
 | Row of the specification | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
