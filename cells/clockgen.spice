@@ -8,7 +8,7 @@ XI a y vdd vss ng_inv wn=0.4u wp=1.2u l=1u $ long channel, 1 to 2 ns a stage
 XC vss y vss vss sg13_lv_nmos w={wc} l={lc} ng=1
 .ends ng_delay
 
-.subckt clockgen clk sample hold clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr comp_rst clk_logic vdd vss
+.subckt clockgen clk sample hold last clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr comp_rst comp_last clk_logic vdd vss
 
 * Buffer the clock input
 XIin clk clk_b vdd vss ng_inv wn=1u wp=2u
@@ -84,5 +84,12 @@ XIbso amp_b b_cso vdd vss ng_inv wn=1u wp=2u
 XNbfo ph1_b amp_b b_cfo vdd vss ng_nand2 wn=1.5u wp=1.5u
 XNb2 ph2 clear clr_b vdd vss ng_nand2
 XIbcl clr_b b_clr vdd vss ng_inv wn=1u wp=2u
+
+* Move comp_hi's reference pair to vcm only inside phi1 of HP9. last rises on
+* the clock edge that starts HP9, and d7 is decided 3 to 4.5 ns after it with
+* the +Vref/4 threshold; ph1 rises about 12 ns after that edge and falls about
+* 10 ns after the next one, after b8 is decided at 0.
+XNl ph1 last last_b vdd vss ng_nand2
+XIl last_b comp_last vdd vss ng_inv wn=1u wp=2u $ four reference switches and 10 fF of wire
 
 .ends clockgen

@@ -59,4 +59,14 @@ XIsn dn sn vdd vss ng_inv wn=0.5u wp=0.5u
 XNp sn outn outp vdd vss ng_nor2 wn=0.5u wp=1u $ drives refsel and 15 fF of wire
 XNn sp outp outn vdd vss ng_nor2 wn=0.5u wp=1u
 
+* Estimated wiring of the regenerating nodes, from a compact drawing of
+* the latch; without it the decision edge has no capacitance to limit it.
+Cwdp dp vss 1f $ latch drain to buffer input, about 10 um of metal 1
+Cwdn dn vss 1f
+Cwxp xp vss 0.5f $ input drains to latch sources, about 5 um
+Cwxn xn vss 0.5f
+Cwtail tail vss 0.5f $ shared source of the input and reference pairs
+Cwsp sp vss 0.5f $ buffer to latch gate
+Cwsn sn vss 0.5f
+
 .ends comparator

@@ -9,14 +9,14 @@ xstage vinp vinn outp outn vrefp vrefn vcm ibias ph1 ph2 ph1e ph2e
 + a_smp a_cso a_cfo a_rp a_rc a_rn b_cso b_cfo b_clr b_rp b_rc b_rn vdd vss stage
 
 * comp_lo never takes the last decision, and its idle switches keep both reference loads equal.
-xcomphi outp outn vrefp vrefn vcm last comp_rst dec_hi dec_hi_b vdd vss comparator
+xcomphi outp outn vrefp vrefn vcm comp_last comp_rst dec_hi dec_hi_b vdd vss comparator
 xcomplo outp outn vrefn vrefp vcm vss comp_rst dec_lo dec_lo_b vdd vss comparator
 
 xrefsel dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn
 + dec_a_hi dec_a_lo dec_b_hi dec_b_lo vdd vss refsel
 
-xclock clk sample hold clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr
-+ comp_rst clk_logic vdd vss clockgen
+xclock clk sample hold last clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr
++ comp_rst comp_last clk_logic vdd vss clockgen
 
 * Estimated wiring between blocks, 0.1 fF/um of Metal2
 * outputs to both comparators, about 150 um
@@ -42,6 +42,7 @@ cwbrc b_rc vss 15f
 cwbrn b_rn vss 15f
 * reset and decisions, about 100 um
 cwrst comp_rst vss 10f
+cwlast comp_last vss 10f
 cwdechi dec_hi vss 10f
 cwdeclo dec_lo vss 10f
 

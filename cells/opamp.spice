@@ -65,8 +65,10 @@ XMBK vbn2 vbn2 nsk vss sg13_lv_nmos w=1u l=0.5u ng=1              ; sink cascode
 XRBK nsk vss vss rhigh w=0.5u l=21u                               ; 62 kOhm, sets 0.2 V across the sinks
 
 * Common-mode reference for the sinks
-XMRPP cmref x1p vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1            ; output stage replica at 1/6.5, driven
-XMRPN cmref x1n vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1            ; by the first-stage common mode
+XMRPP cmref vbp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1            ; output stage replica at 1/6.5, biased at the
+XMRPN cmref vbp vdd vdd sg13_lv_pmos w=2u l=0.25u ng=1            ; level that the first stage holds x1 at; driven
+*                                                                   by x1p and x1n, a large swing raised cmref and
+*                                                                   pulled both outputs to ground after an over-range input
 XMRK cmref vbn2 krep vss sg13_lv_nmos w=4u l=0.5u ng=2
 XMRN krep cmref vss vss sg13_lv_nmos w=9.4u l=1u ng=5             ; 9 % over 1/6.5 to offset the replica's larger Vds
 

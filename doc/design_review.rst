@@ -33,5 +33,23 @@ The plan of nerpipe was reviewed before design work by reviewers who had only th
      - Pending under ``model`` (the model and its kT/C-only test of 7.93 bits are not built yet).
    * - A 2 us start-up in every transient doubles a matching sample to 3 CPU-minutes, and the slow settling run was not counted.
      - minor
-     - Every deck but startup starts from .ic values on the CMFB nodes and is settled within 0.5 us. The slow fit runs two conversions. CI prints each bench's CPU time.
-     - ``.ci/run`` prints the analysis time of every run.
+     - Every deck but startup starts from .ic values on the CMFB nodes and is settled within 0.5 us. The slow fit runs two conversions. CI prints each bench run's time.
+     - ``.ci/run`` prints the time of every bench run, one thread each.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification, with nothing simulated, gave the case below. It was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``last`` rises on the clock edge that starts HP9, and the comparators decide d7 after that same edge, so comp_hi's reference pair is already moving to vcm and d7 is decided near 0 instead of +Vref/4. A nominal stage still gives the right code, but a comparator offset of -30 mV then costs 0.64 LSB, and -90 mV (inside the redundancy) 0.94 LSB. The case held: with ``last`` driven on the HP9 edge, comp_hi decided d7 = 1 for a residue of +60 mV (run ``last_threshold`` on a copy with comp_hi's reference switches on ``last`` alone, tt).
+     - serious
+     - clockgen gives comp_hi ``comp_last`` = ``last`` AND ph1. ph1 of HP9 rises about 12 ns after the edge, when d7 is held in the SR latch, and falls about 10 ns after the HP10 edge, after b8 is decided at 0.
+     - Bench ``last_threshold`` (row ``last_threshold`` of the project's own configuration): d7 at +60 mV and +140 mV, b8 at +20 mV and -20 mV, at every corner.

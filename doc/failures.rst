@@ -100,5 +100,14 @@ Truncation tolerance and XSPICE
    XSPICE cuts the truncation tolerance to 1 when a circuit holds code models. Restoring 7 with ``set xtrtol`` halved the run time but stopped the converter with "timestep too small" at the bootstrap switches' turn-off, so the default stays.
 
 Comparator nodes without wiring capacitance
-   The "timestep too small" stops at comparator decisions came back with the 1 ns bridge delay, in the start-up deck at ss_cold (1.88 us) and the converter deck at ff_hot (1.68 us). Both runs went through their failure points once 0.5 to 1 fF of estimated wiring was put on the comparator's regenerating nodes (dp, dn, xp, xn, tail, sp, sn), which the schematic lacks. The wiring is not yet in the comparator cell, because the converter runs at every corner have to be repeated with it, so the two failing runs stay open in the pending list.
+   The "timestep too small" stops at comparator decisions came back with the 1 ns bridge delay, in the start-up deck at ss_cold (1.88 us), the converter deck at ss_hot (8.58 us) and ff_hot (1.68 us), the settling deck at ff_hot and matching sample 17. Both runs tried went through their failure points once 0.5 to 1 fF of estimated wiring was put on the comparator's regenerating nodes (dp, dn, xp, xn, tail, sp, sn), which the schematic lacked. The comparator cell now carries that wiring.
 
+
+Truncation tolerance with the comparator wiring
+   With the wiring in the comparator, ``.option xtrtol`` of 2, 3 and 7 still stopped the converter deck with "timestep too small" at a comparator decision (27.5 ns, 28 ns and 0.43 us into the run), and method=trap stopped at 78 ns. abstol=1e-10 with vntol=1e-5 ran through but saved only 5 % of the time. Each 1.5 us run at tt took 6 to 7 ms an iteration and 3.7 iterations a time point, and nine time points in ten fall in the 15 ns after a clock edge, where the switches and their drivers turn. The default tolerances stay.
+
+Opamp outputs held at ground after an over-range input
+   After +0.42 V the next conversion (-0.39 V) missed by 117 LSB. The sink replica's PMOS were driven by x1p and x1n in parallel, so a saturated stage (x1p at 0.14 V) raised the sum of their currents and cmref went to 0.9 V; the switched-capacitor CMFB, which takes cmref as its level, carried that into cmfb (0.53 V against 0.33 V). When set B took the loop in HP1 every sink pulled hard, both outputs fell to 0 V, the summing nodes followed through the feedback capacitors, the input pair's tails left saturation and the first stage lost its pull-down, so the output PMOS stayed off. The replica is now biased at vbp, the level at which the first stage's own common-mode amplifier holds x1. In the same run after the change the outputs left the rails in HP1, and the conversion after the over-range one repeated the residues of the one after it to within 2 mV (run at tt, schematic).
+
+comp_hi's threshold moved before d7
+   With ``last`` on comp_hi's reference switches, a ``last`` that rises on the HP9 clock edge moves the threshold while d7 is decided, and d7 came out 1 for a residue of +60 mV (bench ``last_threshold`` on a copy, tt). clockgen now gives comp_hi ``last`` AND ph1, which rises about 12 ns after the edge.

@@ -23,7 +23,9 @@ Rhld hld_in hold 200
 Rclr clr_in clear 200
 Rlst lst_in last 200
 
-Xdut clk sample hold clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr comp_rst clk_logic vddc 0 clockgen
+Xdut clk sample hold last clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr comp_rst comp_last clk_logic vddc 0 clockgen
+* comp_last is loaded only; comp_hi takes last straight, so that it always decides at 1 mV
+Cwlast comp_last 0 20f
 
 * Place both comparators, with inputs flipped 20 ns before each edge
 * Note that comp_hi makes its last decision at 1 mV, the slowest case.
