@@ -46,7 +46,7 @@ let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 * keep the last reading outside 20 mV. The edges follow the 100 ns ramp every 50 ns.
 let edge = 124n
 let outside = 0
-while edge < 2.45u
+while edge < 2.48u
   meas tran cm_at_edge find cm_error at=$&edge
   if cm_at_edge > 0.02
     let outside = edge

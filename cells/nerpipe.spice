@@ -20,30 +20,30 @@ xclock clk sample hold last clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cf
 
 * Estimated wiring between blocks, 0.1 fF/um of Metal2
 * outputs to both comparators, about 150 um
-cwoutp outp vss 15f
-cwoutn outn vss 15f
+cwoutp outp vss 15f $ 150 um at 0.1 fF/um
+cwoutn outn vss 15f $ as cwoutp
 * phases and set controls across the stage, about 200 um each
-cwph1 ph1 vss 20f
-cwph2 ph2 vss 20f
-cwph1e ph1e vss 20f
-cwph2e ph2e vss 20f
-cwasmp a_smp vss 20f
-cwacso a_cso vss 20f
-cwacfo a_cfo vss 20f
-cwbcso b_cso vss 20f
-cwbcfo b_cfo vss 20f
-cwbclr b_clr vss 20f
+cwph1 ph1 vss 20f $ 200 um at 0.1 fF/um
+cwph2 ph2 vss 20f $ as cwph1
+cwph1e ph1e vss 20f $ as cwph1
+cwph2e ph2e vss 20f $ as cwph1
+cwasmp a_smp vss 20f $ as cwph1
+cwacso a_cso vss 20f $ as cwph1
+cwacfo a_cfo vss 20f $ as cwph1
+cwbcso b_cso vss 20f $ as cwph1
+cwbcfo b_cfo vss 20f $ as cwph1
+cwbclr b_clr vss 20f $ as cwph1
 * DAC selects from refsel, about 150 um each
-cwarp a_rp vss 15f
-cwarc a_rc vss 15f
-cwarn a_rn vss 15f
-cwbrp b_rp vss 15f
-cwbrc b_rc vss 15f
-cwbrn b_rn vss 15f
+cwarp a_rp vss 15f $ 150 um at 0.1 fF/um
+cwarc a_rc vss 15f $ as cwarp
+cwarn a_rn vss 15f $ as cwarp
+cwbrp b_rp vss 15f $ as cwarp
+cwbrc b_rc vss 15f $ as cwarp
+cwbrn b_rn vss 15f $ as cwarp
 * reset and decisions, about 100 um
-cwrst comp_rst vss 10f
-cwlast comp_last vss 10f
-cwdechi dec_hi vss 10f
-cwdeclo dec_lo vss 10f
+cwrst comp_rst vss 10f $ 100 um at 0.1 fF/um
+cwlast comp_last vss 10f $ as cwrst
+cwdechi dec_hi vss 10f $ as cwrst
+cwdeclo dec_lo vss 10f $ as cwrst
 
 .ends nerpipe

@@ -3,9 +3,9 @@
 
 .subckt ng_dlatch d d_b en q q_b vdd vss
 XNs d en s_b vdd vss ng_nand2 wn=0.5u wp=0.5u $ minimum, loads are local
-XNr d_b en r_b vdd vss ng_nand2 wn=0.5u wp=0.5u
-XNq s_b q_b q vdd vss ng_nand2 wn=0.5u wp=0.5u
-XNqb r_b q q_b vdd vss ng_nand2 wn=0.5u wp=0.5u
+XNr d_b en r_b vdd vss ng_nand2 wn=0.5u wp=0.5u $ as XNs
+XNq s_b q_b q vdd vss ng_nand2 wn=0.5u wp=0.5u $ as XNs
+XNqb r_b q q_b vdd vss ng_nand2 wn=0.5u wp=0.5u $ as XNs
 .ends ng_dlatch
 
 .subckt refsel dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vdd vss
@@ -35,15 +35,15 @@ XOblo qb_lo_b dec_b_lo vdd vss ng_inv
 * forced low before the next decision can reach it.
 XNena ph2 hold_b ena_b vdd vss ng_nand2
 XSarp ena_b qa_hi_b a_rp vdd vss ng_nor2 wn=0.5u wp=2u $ 25 fF of switch driver and wire
-XSarn ena_b qa_hi qa_lo a_rn vdd vss ng_nor3 wn=0.5u wp=3u
-XSarc ena_b qa_hi qa_lo_b a_rc vdd vss ng_nor3 wn=0.5u wp=3u
+XSarn ena_b qa_hi qa_lo a_rn vdd vss ng_nor3 wn=0.5u wp=3u $ 25 fF, stacked pull-up as strong as XSarp
+XSarc ena_b qa_hi qa_lo_b a_rc vdd vss ng_nor3 wn=0.5u wp=3u $ as XSarn
 
 * Select the references of set B, vcm while sampling
 XNenb ph1 sample_b enb_b vdd vss ng_nand2
-XSbrp enb_b qb_hi_b b_rp vdd vss ng_nor2 wn=0.5u wp=2u
-XSbrn enb_b qb_hi qb_lo b_rn vdd vss ng_nor3 wn=0.5u wp=3u
+XSbrp enb_b qb_hi_b b_rp vdd vss ng_nor2 wn=0.5u wp=2u $ as XSarp
+XSbrn enb_b qb_hi qb_lo b_rn vdd vss ng_nor3 wn=0.5u wp=3u $ as XSarn
 XNzero qb_hi qb_lo_b zero vdd vss ng_nor2
 XNrcb sample zero rc_b vdd vss ng_nor2
-XSbrc ph1_b rc_b b_rc vdd vss ng_nor2 wn=0.5u wp=2u
+XSbrc ph1_b rc_b b_rc vdd vss ng_nor2 wn=0.5u wp=2u $ as XSarp
 
 .ends refsel

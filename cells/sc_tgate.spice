@@ -2,25 +2,25 @@
 
 * Switch a top plate to vcm, 1.1 kOhm at 0.6 V ss_cold against 300 fF
 .subckt sc_tg_top a b on onb vdd vss
-XMN a on b vss sg13_lv_nmos w=10u l=0.3u ng=4
-XMP a onb b vdd sg13_lv_pmos w=10u l=0.3u ng=4
+XMN a on b vss sg13_lv_nmos w=10u l=0.3u ng=4 $ long channel, conducts at mid-rail
+XMP a onb b vdd sg13_lv_pmos w=10u l=0.3u ng=4 $ equal to XMN, balanced charge injection
 .ends sc_tg_top
 
 * Switch a top plate to the summing node, 5 kOhm at ss_cold. The NMOS carries
 * most of the current at mid-rail, and a small PMOS keeps the opamp input light.
 .subckt sc_tg_sum a b on onb vdd vss
-XMN a on b vss sg13_lv_nmos w=3u l=0.3u ng=2
-XMP a onb b vdd sg13_lv_pmos w=1u l=0.3u ng=1
+XMN a on b vss sg13_lv_nmos w=3u l=0.3u ng=2 $ carries most of the current at mid-rail
+XMP a onb b vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ small, keeps the summing node light
 .ends sc_tg_sum
 
 * Switch a bottom plate to the output, 1.7 kOhm worst over 0.35 to 0.85 V at ss_cold
 .subckt sc_tg_out a b on onb vdd vss
-XMN a on b vss sg13_lv_nmos w=10u l=0.25u ng=4
-XMP a onb b vdd sg13_lv_pmos w=10u l=0.25u ng=4
+XMN a on b vss sg13_lv_nmos w=10u l=0.25u ng=4 $ wide, each bottom carries 56 fF of switches
+XMP a onb b vdd sg13_lv_pmos w=10u l=0.25u ng=4 $ equal to XMN, upper end of the swing
 .ends sc_tg_out
 
 * Switch a bottom plate to vrefp, vrefn or vcm, 2 kOhm at vcm ss_cold
 .subckt sc_tg_ref a b on onb vdd vss
-XMN a on b vss sg13_lv_nmos w=6u l=0.25u ng=2
-XMP a onb b vdd sg13_lv_pmos w=6u l=0.25u ng=2
+XMN a on b vss sg13_lv_nmos w=6u l=0.25u ng=2 $ strong at vrefn, 0.25 um for mid-rail
+XMP a onb b vdd sg13_lv_pmos w=6u l=0.25u ng=2 $ strong at vrefp, equal to XMN
 .ends sc_tg_ref

@@ -12,27 +12,27 @@ XD_PH1 ph1 ph1_buf ph1_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two
 XD_PH2 ph2 ph2_buf ph2_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ same as ph1
 XD_A_SMP a_smp a_smp_buf a_smp_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two bootstrap circuits, 10 fF
 XD_A_CSO a_cso a_cso_buf a_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two output switches, 60 fF a phase
-XD_A_CFO a_cfo a_cfo_buf a_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_A_CFO a_cfo a_cfo_buf a_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
 XD_A_RP a_rp a_rp_buf a_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two reference switches, 36 fF a phase
-XD_A_RC a_rc a_rc_buf a_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
-XD_A_RN a_rn a_rn_buf a_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
-XD_B_CSO b_cso b_cso_buf b_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
-XD_B_CFO b_cfo b_cfo_buf b_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_A_RC a_rc a_rc_buf a_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
+XD_A_RN a_rn a_rn_buf a_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
+XD_B_CSO b_cso b_cso_buf b_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
+XD_B_CFO b_cfo b_cfo_buf b_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
 XD_B_CLR b_clr b_clr_buf b_clr_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ four reference switches
-XD_B_RP b_rp b_rp_buf b_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
-XD_B_RC b_rc b_rc_buf b_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
-XD_B_RN b_rn b_rn_buf b_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u
+XD_B_RP b_rp b_rp_buf b_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
+XD_B_RC b_rc b_rc_buf b_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
+XD_B_RN b_rn b_rn_buf b_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
 
 * Draw set A units for a 4x4 common centroid with set B
 * Two 6x6 um units a capacitor give 0.12 % sigma for the A/B gain difference and 0.19 mV of kT/C.
-XCA_SP1 ta_p sa_p cap_cmim w=6u l=6u
-XCA_SP2 ta_p sa_p cap_cmim w=6u l=6u
-XCA_FP1 ta_p fa_p cap_cmim w=6u l=6u
-XCA_FP2 ta_p fa_p cap_cmim w=6u l=6u
-XCA_SN1 ta_n sa_n cap_cmim w=6u l=6u
-XCA_SN2 ta_n sa_n cap_cmim w=6u l=6u
-XCA_FN1 ta_n fa_n cap_cmim w=6u l=6u
-XCA_FN2 ta_n fa_n cap_cmim w=6u l=6u
+XCA_SP1 ta_p sa_p cap_cmim w=6u l=6u $ Cs unit, 6x6 um for matching and kT/C
+XCA_SP2 ta_p sa_p cap_cmim w=6u l=6u $ as XCA_SP1
+XCA_FP1 ta_p fa_p cap_cmim w=6u l=6u $ Cf equal to Cs, gain of 2
+XCA_FP2 ta_p fa_p cap_cmim w=6u l=6u $ as XCA_FP1
+XCA_SN1 ta_n sa_n cap_cmim w=6u l=6u $ as XCA_SP1
+XCA_SN2 ta_n sa_n cap_cmim w=6u l=6u $ as XCA_SP1
+XCA_FN1 ta_n fa_n cap_cmim w=6u l=6u $ as XCA_FP1
+XCA_FN2 ta_n fa_n cap_cmim w=6u l=6u $ as XCA_FP1
 
 * Switch set A top plates to vcm while sampling, to the summing nodes while amplifying
 XTA_VP ta_p vcm ph1e_buf ph1e_bar vdd vss sc_tg_top
@@ -59,14 +59,14 @@ XBOOT_P vinp sa_p fa_p a_smp_buf a_smp_bar vdd vss sc_bootswitch
 XBOOT_N vinn sa_n fa_n a_smp_buf a_smp_bar vdd vss sc_bootswitch
 
 * Draw set B units for a 4x4 common centroid with set A
-XCB_SP1 tb_p sb_p cap_cmim w=6u l=6u
-XCB_SP2 tb_p sb_p cap_cmim w=6u l=6u
-XCB_FP1 tb_p fb_p cap_cmim w=6u l=6u
-XCB_FP2 tb_p fb_p cap_cmim w=6u l=6u
-XCB_SN1 tb_n sb_n cap_cmim w=6u l=6u
-XCB_SN2 tb_n sb_n cap_cmim w=6u l=6u
-XCB_FN1 tb_n fb_n cap_cmim w=6u l=6u
-XCB_FN2 tb_n fb_n cap_cmim w=6u l=6u
+XCB_SP1 tb_p sb_p cap_cmim w=6u l=6u $ matches XCA_SP1
+XCB_SP2 tb_p sb_p cap_cmim w=6u l=6u $ matches XCA_SP1
+XCB_FP1 tb_p fb_p cap_cmim w=6u l=6u $ matches XCA_FP1
+XCB_FP2 tb_p fb_p cap_cmim w=6u l=6u $ matches XCA_FP1
+XCB_SN1 tb_n sb_n cap_cmim w=6u l=6u $ matches XCA_SP1
+XCB_SN2 tb_n sb_n cap_cmim w=6u l=6u $ matches XCA_SP1
+XCB_FN1 tb_n fb_n cap_cmim w=6u l=6u $ matches XCA_FP1
+XCB_FN2 tb_n fb_n cap_cmim w=6u l=6u $ matches XCA_FP1
 
 * Switch set B top plates the same way, with identical switches so A and B match
 XTB_VP tb_p vcm ph2e_buf ph2e_bar vdd vss sc_tg_top
@@ -96,22 +96,22 @@ XBB_CFN fb_n vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
 
 * Add plate and wiring parasitics (estimates)
 * Bottom plates carry 2 fF a unit to substrate, 3.6 percent, plus 3 fF of wiring.
-Cw_sa_p sa_p vss 7f
-Cw_fa_p fa_p vss 7f
-Cw_sa_n sa_n vss 7f
-Cw_fa_n fa_n vss 7f
-Cw_sb_p sb_p vss 7f
-Cw_fb_p fb_p vss 7f
-Cw_sb_n sb_n vss 7f
-Cw_fb_n fb_n vss 7f
+Cw_sa_p sa_p vss 7f $ two units at 2 fF plus 3 fF wiring
+Cw_fa_p fa_p vss 7f $ as Cw_sa_p
+Cw_sa_n sa_n vss 7f $ as Cw_sa_p
+Cw_fa_n fa_n vss 7f $ as Cw_sa_p
+Cw_sb_p sb_p vss 7f $ as Cw_sa_p
+Cw_fb_p fb_p vss 7f $ as Cw_sa_p
+Cw_sb_n sb_n vss 7f $ as Cw_sa_p
+Cw_fb_n fb_n vss 7f $ as Cw_sa_p
 * Top plates carry 20 um of wiring at 0.2 fF/um, the same on both sets.
-Cw_ta_p ta_p vss 4f
-Cw_ta_n ta_n vss 4f
-Cw_tb_p tb_p vss 4f
-Cw_tb_n tb_n vss 4f
+Cw_ta_p ta_p vss 4f $ 20 um at 0.2 fF/um
+Cw_ta_n ta_n vss 4f $ as Cw_ta_p
+Cw_tb_p tb_p vss 4f $ as Cw_ta_p
+Cw_tb_n tb_n vss 4f $ as Cw_ta_p
 * Summing nodes run 30 um to the opamp, outputs 50 um along the array.
-Cw_sump sump vss 6f
-Cw_sumn sumn vss 6f
-Cw_outp outp vss 10f
-Cw_outn outn vss 10f
+Cw_sump sump vss 6f $ 30 um at 0.2 fF/um
+Cw_sumn sumn vss 6f $ as Cw_sump
+Cw_outp outp vss 10f $ 50 um at 0.2 fF/um
+Cw_outn outn vss 10f $ as Cw_outp
 .ends sccore

@@ -73,7 +73,7 @@ Clock generator timing after each clock edge:
      - 10.5 ns, 12 ns
      - non-overlap at least 0.8 ns
 
-The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle.
+The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle. comp_hi's reference pair follows ``last`` only inside ph1, from about 12 ns after the edge that starts HP9 until about 10 ns after the next edge, so d7 keeps its +Vref/4 threshold and b8 is decided at 0.
 
 Ports
 -----
@@ -119,11 +119,11 @@ Blocks
    * - sccore
      - sets A and B, each Cs = Cf = two 6x6 um cap_cmim units a side, transmission-gate switches with their drivers, two bootstrap circuits driving set A's four input switches
    * - comparator
-     - dynamic comparator with a quarter-width reference pair and an SR latch, the reference pair moved to vcm by ``last``
+     - dynamic comparator with a quarter-width reference pair and an SR latch, the reference pair moved to vcm by ``last`` and ph1 (``comp_last`` from clockgen)
    * - refsel
      - a decision latch for each set and the reference selection gates
    * - clockgen
-     - delay line of long-channel inverters with MOS capacitors, NOR-gate non-overlap, reset pulse and set controls
+     - delay line of long-channel inverters with MOS capacitors, NOR-gate non-overlap, reset pulse, set controls and ``comp_last``
    * - logic (rtl/)
      - sequencer and correction, cosimulated in ngspice through d_cosim and Verilator
 

@@ -103,11 +103,23 @@ Comparator nodes without wiring capacitance
    The "timestep too small" stops at comparator decisions came back with the 1 ns bridge delay, in the start-up deck at ss_cold (1.88 us), the converter deck at ss_hot (8.58 us) and ff_hot (1.68 us), the settling deck at ff_hot and matching sample 17. Both runs tried went through their failure points once 0.5 to 1 fF of estimated wiring was put on the comparator's regenerating nodes (dp, dn, xp, xn, tail, sp, sn), which the schematic lacked. The comparator cell now carries that wiring.
 
 
+Logic inputs without load
+   With the comparator wiring in place the converter deck still stopped at ss_hot, 1.528 us into the run and 3 ns after a clock edge. The nets from the analog top to the logic (clk_logic and the four decision latch outputs) carried nothing but their drivers' drains, although refsel and clockgen were sized for 15 fF and 10 fF, so they switched in picoseconds into the adc_bridge inputs. The same deck with those loads in the bench ran through the failure point (run to 1.55 us at ss_hot), and the deck without them stopped at the same instant. dut.spice now loads the five nets.
+
 Truncation tolerance with the comparator wiring
    With the wiring in the comparator, ``.option xtrtol`` of 2, 3 and 7 still stopped the converter deck with "timestep too small" at a comparator decision (27.5 ns, 28 ns and 0.43 us into the run), and method=trap stopped at 78 ns. abstol=1e-10 with vntol=1e-5 ran through but saved only 5 % of the time. Each 1.5 us run at tt took 6 to 7 ms an iteration and 3.7 iterations a time point, and nine time points in ten fall in the 15 ns after a clock edge, where the switches and their drivers turn. The default tolerances stay.
 
 Opamp outputs held at ground after an over-range input
-   After +0.42 V the next conversion (-0.39 V) missed by 117 LSB. The sink replica's PMOS were driven by x1p and x1n in parallel, so a saturated stage (x1p at 0.14 V) raised the sum of their currents and cmref went to 0.9 V; the switched-capacitor CMFB, which takes cmref as its level, carried that into cmfb (0.53 V against 0.33 V). When set B took the loop in HP1 every sink pulled hard, both outputs fell to 0 V, the summing nodes followed through the feedback capacitors, the input pair's tails left saturation and the first stage lost its pull-down, so the output PMOS stayed off. The replica is now biased at vbp, the level at which the first stage's own common-mode amplifier holds x1. In the same run after the change the outputs left the rails in HP1, and the conversion after the over-range one repeated the residues of the one after it to within 2 mV (run at tt, schematic).
+   After +0.42 V the next conversion (-0.39 V) missed by 117 LSB. The sink replica's PMOS were driven by x1p and x1n in parallel, so a saturated stage (x1p at 0.14 V) raised the sum of their currents and cmref went to 0.9 V; the switched-capacitor CMFB, which takes cmref as its level, carried that into cmfb (0.53 V against 0.33 V). When set B took the loop in HP1 every sink pulled hard, both outputs fell to 0 V, the summing nodes followed through the feedback capacitors, the input pair's tails left saturation and the first stage lost its pull-down, so the output PMOS stayed off. The replica now senses x1 with two crossed series pairs of PMOS, whose sum is even in x1p - x1n and falls when one side saturates.
+
+Output common mode off by 20 mV with a fixed replica
+   A first fix biased the replica at vbp, the level at which the first stage holds x1. It cured the over-range case, but the output common mode then sat 19.8 mV high at ss_cold, 18.4 mV at ss_hot and 8.6 mV at ff_hot (opamp_gain bench), against 0.5 mV with the replica on x1, and the start-up deck read 15 to 26 mV at ss_cold. The first stage holds x1 only to within its own loop gain, and the replica no longer followed it. The crossed series pairs follow x1 again; at 1/13 of the output stage they give 0.1, 4.5, 1.9 and 6.0 mV at tt, ss_cold, ss_hot and ff_hot.
+
+Phase margin of 61 degrees at ff_hot
+   The crossed series pairs, at 1/6.5 of the output stage with 4.4 um devices, put 8.8 um of gate on each x1 node against 2 um before, and the hold phase margin fell from 63.5 to 61.0 degrees at ff_hot. The replica now runs at 1/13 (2.3 um devices, trimmed for an output common mode within 6 mV at every corner), and the nulling resistor grew from 7.8 to 9.9 kOhm, which moves the zero from about 250 to 190 MHz. The margin is 64.3 degrees at ff_hot and 71.0 at tt (stability bench, schematic).
+
+Start-up read missed its last edge
+   The start-up deck read the common mode at every edge up to 2.45 us but not at 2.474 us, so a run whose last reading was 25 mV off still printed 1.974 us. The loop now reads up to the last edge of the run, and a reading outside 20 mV there fails the row.
 
 comp_hi's threshold moved before d7
    With ``last`` on comp_hi's reference switches, a ``last`` that rises on the HP9 clock edge moves the threshold while d7 is decided, and d7 came out 1 for a residue of +60 mV (bench ``last_threshold`` on a copy, tt). clockgen now gives comp_hi ``last`` AND ph1, which rises about 12 ns after the edge.
