@@ -34,7 +34,10 @@ vrst rst_n 0 pwl(0 0 {tstart-5n} 0 {tstart-4.8n} {vdd})
 vinp vinp_src 0 pwl(0 0 {tramp} 0.6)
 vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 
-.option method=gear reltol=1e-3 rshunt=1e12
+* Converge each point to 1e-4 and give back the truncation tolerance that XSPICE
+* takes away. With reltol 1e-3 the loosely converged charges made the truncation
+* estimate collapse, and runs stopped with "timestep too small".
+.option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
 .tran 2n 2.5u uic
 

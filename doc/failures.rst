@@ -109,7 +109,9 @@ Logic inputs without load
 Truncation tolerance with the comparator wiring
    With the wiring in the comparator, ``.option xtrtol`` of 2, 3 and 7 still stopped the converter deck with "timestep too small" at a comparator decision (27.5 ns, 28 ns and 0.43 us into the run), and method=trap stopped at 78 ns. abstol=1e-10 with vntol=1e-5 ran through but saved only 5 % of the time. Each 1.5 us run at tt took 6 to 7 ms an iteration and 3.7 iterations a time point, and nine time points in ten fall in the 15 ns after a clock edge, where the switches and their drivers turn. The default tolerances stay.
 
-Opamp outputs held at ground after an over-range input
+Timestep too small at comparator decisions, the cause
+   Even with the comparator wiring and the logic loads, runs still stopped: the converter at ss_hot (1.078 us), ss_cold (9.58 us) and ff_hot (7.88 us), and the start-up deck at ss_cold during the supply ramp (78.7 ns), each "cause unrecorded", which is the truncation estimate and not Newton. Raising itl4 to 40 changed nothing, and loosening the truncation estimate (xtrtol 7 or chgtol 1e-13 at reltol 1e-3) stopped runs earlier. The start-up case stopped in the same way without the logic once the truncation tolerance was 1, and named the input node, where an off bootstrapped switch's two sides cross. With reltol 1e-4 the points converge tightly enough for the truncation estimate to hold; with xtrtol 7 beside it the truncation control is as tight as before, and the first 1.5 us at tt take 15 % longer (506 s against 439 s). Both decks now use reltol 1e-4 and xtrtol 7, and the ss_hot run went through 1.078 us.
+
    After +0.42 V the next conversion (-0.39 V) missed by 117 LSB. The sink replica's PMOS were driven by x1p and x1n in parallel, so a saturated stage (x1p at 0.14 V) raised the sum of their currents and cmref went to 0.9 V; the switched-capacitor CMFB, which takes cmref as its level, carried that into cmfb (0.53 V against 0.33 V). When set B took the loop in HP1 every sink pulled hard, both outputs fell to 0 V, the summing nodes followed through the feedback capacitors, the input pair's tails left saturation and the first stage lost its pull-down, so the output PMOS stayed off. The replica now senses x1 with two crossed series pairs of PMOS, whose sum is even in x1p - x1n and falls when one side saturates.
 
 Output common mode off by 20 mV with a fixed replica
@@ -120,6 +122,9 @@ Phase margin of 61 degrees at ff_hot
 
 Start-up read missed its last edge
    The start-up deck read the common mode at every edge up to 2.45 us but not at 2.474 us, so a run whose last reading was 25 mV off still printed 1.974 us. The loop now reads up to the last edge of the run, and a reading outside 20 mV there fails the row.
+
+Matching fit without enough distinct digits
+   Two of 30 mismatch samples gave no figure, because their set A digits came out too alike to fit gain, DAC and offset. The held input of +0.3311 V put r4 2.4 mV and r2 24 mV from a comparator threshold, so a comparator offset of a few millivolts changed the digits that followed. The input is now +0.388 V, which keeps every decision 64 mV from its threshold, and each set still sees digits of two values.
 
 comp_hi's threshold moved before d7
    With ``last`` on comp_hi's reference switches, a ``last`` that rises on the HP9 clock edge moves the threshold while d7 is decided, and d7 came out 1 for a residue of +60 mV (bench ``last_threshold`` on a copy, tt). clockgen now gives comp_hi ``last`` AND ph1, which rises about 12 ns after the edge.
