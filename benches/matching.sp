@@ -9,14 +9,13 @@ nerpipe set A/B offset and gain difference, one mismatch sample
 .param thalf=50n
 .param tstart={4.5*thalf}
 
-* Held pixel +0.388 V, which keeps every decision 64 mV from its threshold and
-* gives each set digits of two values, so comparator offsets up to 60 mV leave them
+* Held pixel +0.3311 V, which puts all three digits on set A and two on set B
 .param t0={tstart-5*thalf}
-vinp vinp_src 0 pwl(0 0.794
-+ {t0+10*thalf} 0.794 {t0+10*thalf+20n} 0.52315
+vinp vinp_src 0 pwl(0 0.76555
++ {t0+10*thalf} 0.76555 {t0+10*thalf+20n} 0.52315
 + {t0+20*thalf} 0.52315 {t0+20*thalf+20n} 0.7185)
-vinn vinn_src 0 pwl(0 0.406
-+ {t0+10*thalf} 0.406 {t0+10*thalf+20n} 0.67685
+vinn vinn_src 0 pwl(0 0.43445
++ {t0+10*thalf} 0.43445 {t0+10*thalf+20n} 0.67685
 + {t0+20*thalf} 0.67685 {t0+20*thalf+20n} 0.4815)
 .include initial.spice
 .save v(outp) v(outn) v(vinp_src) v(vinn_src) v(xdut.ph1) v(xdut.ph2) v(xdut.ph1e) v(xdut.ph2e)

@@ -163,4 +163,4 @@ The figures measured against the specification, with the run that made each, are
      - 41.0 fF, equal on A and B
      - benches/block/sccore_switches.sp
 
-The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 28 mismatch samples of run A of the README (schematic) the input-referred offset of set A had a sigma of 5.3 mV, which appears as fixed-pattern noise between columns. No area is reported until the stage is drawn.
+The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of run C of the README (schematic) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns. No area is reported until the stage is drawn.

@@ -26,7 +26,7 @@ The plan of nerpipe was reviewed before design work by reviewers who had only th
    * - An input just past full scale drives every decision to +1, the residue diverges and the saturated summing node leaves charge that set A picks up in the next hold, 2 to 7 LSB in the next pixel.
      - serious
      - In HP10 set B samples vcm (logic signal ``clear``), and in HP1 refsel forces set B's selection to vcm, so the opamp returns to zero before HP2.
-     - Converter bench pairs +0.42 V then -0.39 V and -0.42 V then +0.39 V, figure ``overrange_error_lsb``. It misses by 117 LSB at tt, so the fix is not yet shown and stands in the pending list as ``overrange-recovery``.
+     - Converter bench pairs +0.42 V then -0.39 V and -0.42 V then +0.39 V, figure ``overrange_error_lsb``, judged by the row ``overrange_recovery`` of the project's own configuration. The clear alone did not bring the stage back (117 LSB at tt), because the opamp's sink replica pulled both outputs to ground after saturation; with the replica sensing x1 through crossed series pairs the code after an over-range input is within 0.7 LSB at every corner (see doc/failures.rst).
    * - The ENOB table counted kT/C once, although the pixel is sampled twice at gain 1 and the hold adds opamp noise, and gain errors of set B and finite gain add coherently.
      - serious for the stretch row
      - Noise is budgeted for each sampling event from .noise, hold included. The model prints the ENOB with nominal slow-corner figures and with the A/B differences at three times their limits, both signs.

@@ -21,19 +21,19 @@ The amplification window is 48 ns. A 0.2 V step a side slews in about 2 ns, and 
      - Simulated
    * - opamp DC gain, every corner
      - 72 dB
-     - 74.3 dB worst, at ff_hot (run A of the README)
+     - 74.3 dB worst, at ff_hot (run B of the README)
    * - opamp GBW at ss_hot
      - 100 MHz
      - 117 MHz (block bench of the opamp, ss_hot)
    * - phase margin, hold and amplify
      - 60 deg
-     - 63.5 deg worst, hold at ff_hot (run A)
+     - 64.3 deg worst, hold at ff_hot (run B)
    * - slew rate a side
      - 100 V/us
      - 82 V/us at ss_hot, 98 V/us at tt (block bench of the opamp)
    * - residue own error at the early edge
      - 1.5 mV
-     - 0.78 mV worst, at ss_cold (run A)
+     - 0.79 mV worst, at ss_cold (run A of the README)
 
 Code error at the slow corners
 ------------------------------
@@ -51,7 +51,7 @@ Power at typical
      - Simulated (uW)
    * - opamp with CMFB and bias
      - 300
-     - 268 (opamp block bench, tt)
+     - 268 (opamp block bench, tt, before the sink replica was halved)
    * - switch drivers and bootstrap circuits
      - included below
      - 10 (sccore block bench, tt)
@@ -60,7 +60,7 @@ Power at typical
      - 25 for clockgen and refsel, 2.4 for both comparators (block benches, tt)
    * - whole converter, analog supply
      - 530 (limit 800)
-     - 341 (converter bench at tt, run C of the README)
+     - 289 (converter bench at tt, run A of the README)
 
 ENOB at the slow corners
 ------------------------

@@ -124,7 +124,7 @@ Start-up read missed its last edge
    The start-up deck read the common mode at every edge up to 2.45 us but not at 2.474 us, so a run whose last reading was 25 mV off still printed 1.974 us. The loop now reads up to the last edge of the run, and a reading outside 20 mV there fails the row.
 
 Matching fit without enough distinct digits
-   Two of 30 mismatch samples gave no figure, because their set A digits came out too alike to fit gain, DAC and offset. The held input of +0.3311 V put r4 2.4 mV and r2 24 mV from a comparator threshold, so a comparator offset of a few millivolts changed the digits that followed. The input is now +0.388 V, which keeps every decision 64 mV from its threshold, and each set still sees digits of two values.
+   Two of 30 mismatch samples gave no figure, because their set A digits came out too alike to fit gain, DAC and offset from one conversion. The held input of +0.3311 V puts r4 2.4 mV and r2 24 mV from a comparator threshold, so a comparator offset of a few millivolts changes the digits that follow. An input of +0.388 V, 64 mV from every threshold, did worse (11 of 30), because near full scale the residue's fixed point at +Vref lies within the stage offsets and the residues ran to the rail. The input is back at +0.3311 V, and the rows stay open until the bench fits from a second conversion.
 
 comp_hi's threshold moved before d7
    With ``last`` on comp_hi's reference switches, a ``last`` that rises on the HP9 clock edge moves the threshold while d7 is decided, and d7 came out 1 for a residue of +60 mV (bench ``last_threshold`` on a copy, tt). clockgen now gives comp_hi ``last`` AND ph1, which rises about 12 ns after the edge.

@@ -31,21 +31,22 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. The runs are named below the table.
 
-| Row of the specification | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
+| Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Residue own settling error | at most 1.5 mV | 0.253 | 0.781 | 0.465 | stopped | D |
-| Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.4 | 79.0 | 74.8 | 74.3 | A |
-| Phase margin, hold and amplify | at least 60 deg | 70.3 | 78.1 | 73.4 | 63.5 | A |
-| CMFB phase margin | at least 45 deg | 84.4 | 84.3 | 83.0 | 82.1 | A |
-| Start-up of the output common mode | at most 2 us | 0.274 | stopped | 0.274 | 0.224 | B |
-| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.61 (15 samples, one stopped) | | | | D |
-| Set A/B gain difference, sigma | at most 0.2 % | 0.073 (15 samples, one stopped) | | | | D |
-| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.636 (C) | 0.66 | stopped | stopped | B, C |
-| Code after an over-range input | 1 LSB (design review) | 117.3 | 61.3 | | | B, C |
-| Power of the analog supply | at most 0.8 mW | 0.341 | | | | C |
+| Residue own settling error | at most 1.5 mV | 0.247 | 0.788 | 0.476 | 0.278 | A |
+| Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.4 | 79.0 | 74.9 | 74.3 | B |
+| Phase margin, hold and amplify | at least 60 deg | 71.0 | 79.6 | 75.0 | 64.3 | B |
+| CMFB phase margin | at least 45 deg | 80.0 | 80.4 | 77.9 | 76.5 | B |
+| Start-up of the output common mode | at most 2 us | 0.274 | 0.324 | 0.274 | 0.224 | A |
+| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.60 (27 of 30 samples) | | | | C |
+| Set A/B gain difference, sigma | at most 0.2 % | 0.097 (27 of 30 samples) | | | | C |
+| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.636 | 0.66 | 0.788 | 0.492 | A |
+| Code right after an over-range input (own row) | at most 1 LSB | 0.7 | 0.3 | 0.3 | 0.3 | A |
+| comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | B |
+| Power of the analog supply | at most 0.8 mW | 0.289 | | | | A |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
 
-Run A is `signoff run signoff/nerpipe.toml` on a clean clone of commit f18fdbb, which was stopped before its converter runs had finished. Its decks gave the logic's input bridge 0.1 ns of delay; the later commits raise it to 1 ns and change nothing else in these benches. Run B is `signoff sim signoff/nerpipe.toml converter --corner ss_cold,ss_hot,ff_hot` and `signoff sim signoff/nerpipe.toml startup` on commit 90845fa. Run C is the converter bench at tt with the same circuits and decks, run by `signoff sim` before the decks ended their control section with `quit`; its codes were read with `python -m nerpipe.conversion` from the record of its first analysis. Run D is `signoff sim signoff/nerpipe.toml settling` and `signoff sim signoff/nerpipe.toml matching --samples 30 -j 3` on commit 90845fa; the matching run was read after 16 of its 30 samples. "stopped" marks a run that ngspice stopped with "timestep too small" at a comparator decision (see doc/failures.rst). The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending).
+Run A is `signoff sim signoff/nerpipe.toml converter --corner tt,ss_cold,ss_hot,ff_hot -j 4`, and the same for `startup` and `settling`, on commit 7f04b10. Run B is `signoff sim signoff/nerpipe.toml opamp_gain stability last_threshold --corner tt,ss_cold,ss_hot,ff_hot` on the same circuits. Run C is `signoff sim signoff/nerpipe.toml matching --samples 30 -j 3` on commit 879e94e, whose decks still converged to reltol 1e-3: 27 samples gave figures, two could not be fitted from their one conversion and one stopped with "timestep too small". The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ## Getting started
 
