@@ -6,7 +6,7 @@ Each open item that attempts have not closed is recorded here, an entry an attem
 ci-time: converter bench time
 -----------------------------
 
-The aim is at most 10 CPU-minutes a corner for the converter bench (20 conversions, 10.75 us) and at most 30 minutes for CI on 8 cores. The bench holds about 560 PSP transistors; every evaluation of them takes 6 to 7 ms (the matrix load is over 90 % of the analysis time), and XSPICE holds the truncation tolerance at 1 while code models are present.
+The aim is at most 10 CPU-minutes a corner for the converter bench (20 conversions, 10.75 us) and at most 30 minutes for CI on 8 cores. The bench holds about 560 PSP transistors; one Newton iteration over them takes 6 to 7 ms (the matrix load is over 90 % of the analysis time), and XSPICE holds the truncation tolerance at 1 while code models are present.
 
 Attempt 1: truncation tolerance
    ``set xtrtol=7`` restored the default of a circuit without code models. It halved the time of the first microsecond and stopped the converter deck with "timestep too small" at the bootstrap switches' turn-off, before the comparator had its wiring. Recorded in doc/failures.rst.
