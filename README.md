@@ -38,15 +38,15 @@ All figures come from the schematic (transistors with the kit's junction areas a
 | Phase margin, hold and amplify | at least 60 deg | 71.0 | 79.6 | 75.0 | 64.3 | B |
 | CMFB phase margin | at least 45 deg | 80.0 | 80.4 | 77.9 | 76.5 | B |
 | Start-up of the output common mode | at most 2 us | 0.274 | 0.324 | 0.274 | 0.224 | A |
-| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.60 (27 of 30 samples) | | | | C |
-| Set A/B gain difference, sigma | at most 0.2 % | 0.097 (27 of 30 samples) | | | | C |
+| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.60 (28 of 30 samples) | | | | D |
+| Set A/B gain difference, sigma | at most 0.2 % | 0.100 (28 of 30 samples) | | | | D |
 | Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.636 | 0.66 | 0.788 | 0.492 | A |
 | Code right after an over-range input (own row) | at most 1 LSB | 0.7 | 0.3 | 0.3 | 0.3 | A |
 | comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | B |
 | Power of the analog supply | at most 0.8 mW | 0.289 | | | | A |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
 
-Run A is `signoff sim signoff/nerpipe.toml converter --corner tt,ss_cold,ss_hot,ff_hot -j 4`, and the same for `startup` and `settling`, on commit 7f04b10. Run B is `signoff sim signoff/nerpipe.toml opamp_gain stability last_threshold --corner tt,ss_cold,ss_hot,ff_hot` on the same circuits. Run C is `signoff sim signoff/nerpipe.toml matching --samples 30 -j 3` on commit 879e94e, whose decks still converged to reltol 1e-3: 27 samples gave figures, two could not be fitted from their one conversion and one stopped with "timestep too small". The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
+Run A is `signoff sim signoff/nerpipe.toml converter --corner tt,ss_cold,ss_hot,ff_hot -j 4`, and the same for `startup` and `settling`, on commit 7f04b10. Run B is `signoff sim signoff/nerpipe.toml opamp_gain stability last_threshold --corner tt,ss_cold,ss_hot,ff_hot` on the same circuits. Run C is `signoff sim signoff/nerpipe.toml matching --samples 30 -j 3` on commit 879e94e, whose decks still converged to reltol 1e-3: 27 samples gave figures, two could not be fitted from their one conversion and one stopped with "timestep too small". Run D is the clean-clone CI run (`bash .ci/run`) on commit f980199, where samples 16 and 18 again could not be fitted and the 28 others gave the figures in the table (sample standard deviation, read from each sample's post.log). The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ## Getting started
 
