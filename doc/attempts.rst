@@ -32,4 +32,4 @@ Attempt 3: integration and tolerances, with the comparator wiring in place
 
    Every stop came 2.5 to 3 ns after a clock edge, at a comparator decision. The decks now converge each point to reltol 1e-4 with xtrtol 7 (doc/failures.rst), which runs through every corner and takes 15 % longer than the default at tt (506 s against 439 s for the same 1.5 us). Of the accepted time points, nine in ten fall in the 15 ns after a clock edge, where the comparators decide and the switches and their drivers turn. With the default tolerances the whole bench takes about 0.25 s a simulated nanosecond, so 36 to 45 CPU-minutes a corner.
 
-Best figure: 58 minutes of one thread for the slowest corner of the converter bench (ss_cold, 3555 s in run A of the README, with ten runs sharing the 8 cores) and about 62 minutes for the last whole CI run on record (3709 s, before the tolerances were tightened). The item stays open in signoff/pending.
+Best figure: 58 minutes of one thread for the slowest corner of the converter bench (ss_cold, 3555 s in run A of the README, with ten runs sharing the 8 cores) and 94 minutes for the whole CI run on a clean clone of commit f980199 (5629 s), where the converter runs last; the run before the tolerances were tightened took 62 minutes. The item stays open in signoff/pending.
