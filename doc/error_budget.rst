@@ -24,13 +24,13 @@ The amplification window is 48 ns. A 0.2 V step a side slews in about 2 ns, and 
      - 74.3 dB worst, at ff_hot (run B of the README)
    * - opamp GBW at ss_hot
      - 100 MHz
-     - 117 MHz (block bench of the opamp, ss_hot)
+     - 117 MHz (block bench of the opamp, ss_hot, before the sink replica and nulling resistor changed; not rerun)
    * - phase margin, hold and amplify
      - 60 deg
      - 64.3 deg worst, hold at ff_hot (run B)
    * - slew rate a side
      - 100 V/us
-     - 82 V/us at ss_hot, 98 V/us at tt (block bench of the opamp)
+     - 82 V/us at ss_hot, 98 V/us at tt (block bench of the opamp, before the same change; not rerun)
    * - residue own error at the early edge
      - 1.5 mV
      - 0.79 mV worst, at ss_cold (run A of the README)
