@@ -61,6 +61,9 @@ let b_rp = v(xdut.b_rp)
 let b_rn = v(xdut.b_rn)
 let b_rc = v(xdut.b_rc)
 wrdata settle_slow.txt vout vin ph1 ph2 ph1e ph2e rst sample hold a_rp a_rn a_rc b_rp b_rn b_rc
+
+* Count the Newton iterations and time points of both runs
+rusage totiter tranpoints accept
 .endc
 
 .end
