@@ -34,9 +34,23 @@ $(COSIM): $(RTL)
 lint:
 	verilator --lint-only -Wall --top-module nerpipe_cosim $(RTL)
 
+# Follow the deck's progress lines while signoff runs it, because the run takes many minutes
+SIM_RUN := build/signoff/nerpipe.sim.converter/spec/converter/tt
+
 sim: setup cosim
-	signoff sim signoff/nerpipe.toml converter --corner tt
-	grep '^conversion:\|_lsb\|power' build/signoff/nerpipe.sim.converter/spec/converter/tt/post.log
+	@echo "sim: whole converter at tt, 16 held inputs, 8.7 us of simulated time"
+	@signoff sim signoff/nerpipe.toml converter --corner tt > build/sim.log 2>&1 & job=$$!; \
+	shown=""; \
+	while kill -0 $$job 2>/dev/null; do \
+	  sleep 5; \
+	  now=$$(grep '^progress' $(SIM_RUN)/run.log 2>/dev/null | tail -n 1); \
+	  if [ -n "$$now" ] && [ "$$now" != "$$shown" ]; then echo "sim: $$now"; shown=$$now; fi; \
+	done; \
+	wait $$job; status=$$?; \
+	cat build/sim.log; \
+	grep '^conversion:\|_lsb\|power' $(SIM_RUN)/post.log $(SIM_RUN)/run.log; \
+	grep 'Total iterations\|Accepted timepoints\|half_phases' $(SIM_RUN)/run.log; \
+	exit $$status
 
 test: setup
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-nerpipe whole converter, 16 held inputs and two over-range pairs
+nerpipe whole converter, 16 held inputs
 
 .include ../cells/nerpipe.spice
 .include logic_cosim.spice
@@ -27,11 +27,7 @@ vinp vinp_src 0 pwl(0 0.4008
 + {t0+120*thalf} 0.67475 {t0+120*thalf+20n} 0.70135
 + {t0+130*thalf} 0.70135 {t0+130*thalf+20n} 0.7271
 + {t0+140*thalf} 0.7271 {t0+140*thalf+20n} 0.75305
-+ {t0+150*thalf} 0.75305 {t0+150*thalf+20n} 0.7995
-+ {t0+160*thalf} 0.7995 {t0+160*thalf+20n} 0.81
-+ {t0+170*thalf} 0.81 {t0+170*thalf+20n} 0.405
-+ {t0+180*thalf} 0.405 {t0+180*thalf+20n} 0.39
-+ {t0+190*thalf} 0.39 {t0+190*thalf+20n} 0.795)
++ {t0+150*thalf} 0.75305 {t0+150*thalf+20n} 0.7995)
 vinn vinn_src 0 pwl(0 0.7992
 + {t0+10*thalf} 0.7992 {t0+10*thalf+20n} 0.7756
 + {t0+20*thalf} 0.7756 {t0+20*thalf+20n} 0.75035
@@ -47,23 +43,37 @@ vinn vinn_src 0 pwl(0 0.7992
 + {t0+120*thalf} 0.52525 {t0+120*thalf+20n} 0.49865
 + {t0+130*thalf} 0.49865 {t0+130*thalf+20n} 0.4729
 + {t0+140*thalf} 0.4729 {t0+140*thalf+20n} 0.44695
-+ {t0+150*thalf} 0.44695 {t0+150*thalf+20n} 0.4005
-+ {t0+160*thalf} 0.4005 {t0+160*thalf+20n} 0.39
-+ {t0+170*thalf} 0.39 {t0+170*thalf+20n} 0.795
-+ {t0+180*thalf} 0.795 {t0+180*thalf+20n} 0.81
-+ {t0+190*thalf} 0.81 {t0+190*thalf+20n} 0.405)
++ {t0+150*thalf} 0.44695 {t0+150*thalf+20n} 0.4005)
 .include initial.spice
 .save v(vsupply) i(vsup) v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-.tran 2n {tstart+205*thalf} uic
-
-* Supply power over conversions 1 to 19
-.meas tran supply_a avg i(vsup) from={tstart+10*thalf} to={tstart+200*thalf}
-.meas tran supply_v avg v(vsupply) from={tstart+10*thalf} to={tstart+200*thalf}
-.meas tran power_mw param='-supply_a*supply_v*1e3'
+.tran 2n {tstart+165*thalf} uic
 
 .control
-run
+* Report the simulated time every microsecond, because the run takes many minutes
+let mark = 0
+let marks = 0
+while marks < 8
+  let mark = mark + 1e-6
+  let marks = marks + 1
+  stop when time > $&mark
+  if marks = 1
+    run
+  else
+    resume
+  end
+  delete all
+  echo "progress: $&marks us of 8.7 us simulated"
+end
+resume
+
+* Measure the supply power over conversions 1 to 15 (tstart + 10 thalf to tstart + 160 thalf)
+* The measures sit here, because a .meas line would be taken at the first stop.
+meas tran supply_a avg i(vsup) from=0.925u to=8.425u
+meas tran supply_v avg v(vsupply) from=0.925u to=8.425u
+let power_mw = -supply_a * supply_v * 1e3
+echo "power_mw = $&power_mw"
+
 let vin = v(vinp_src) - v(vinn_src)
 let sample = v(xdut.a_smp)
 let valid = v(valid)
@@ -78,6 +88,8 @@ let code0 = v(code0)
 set wr_singlescale
 set wr_vecnames
 wrdata converter.txt vin sample valid code7 code6 code5 code4 code3 code2 code1 code0
+echo "half_phases = 173.5"
+rusage totiter tranpoints accept
 * Quit here, because batch mode would otherwise run the whole analysis a second time.
 quit
 .endc

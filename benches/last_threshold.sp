@@ -78,6 +78,7 @@ meas tran d7_b find v(dec_hi) at=465n
 meas tran b8_b find v(dec_hi) at=515n
 let wrong_decisions = (d7_a gt 0.5) + (b8_a lt 0.5) + (d7_b lt 0.5) + (b8_b gt 0.5)
 print wrong_decisions
+rusage totiter tranpoints accept
 quit
 .endc
 

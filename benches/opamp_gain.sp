@@ -88,5 +88,8 @@ print g3
 print g4
 print dc_gain_db
 print out_cm_error_mv
+rusage totiter tranpoints accept
+* Quit here, because batch mode would otherwise run the whole analysis a second time.
+quit
 .endc
 .end

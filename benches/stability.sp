@@ -218,5 +218,8 @@ print unity_cm_mhz
 print gbw_mhz
 print phase_margin_deg
 print cmfb_phase_margin_deg
+
+* Count the Newton iterations of both operating points and sweeps
+rusage totiter
 .endc
 .end

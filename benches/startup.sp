@@ -39,7 +39,7 @@ vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 * estimate collapse, and runs stopped with "timestep too small".
 .option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
-.tran 2n 2.5u uic
+.tran 2n 1.2u uic
 
 .control
 run
@@ -47,9 +47,11 @@ let cm_error = abs((v(outp) + v(outn)) / 2 - v(vcm))
 
 * Read the common mode 1 ns before every clock edge, where each phase has settled, and
 * keep the last reading outside 20 mV. The edges follow the 100 ns ramp every 50 ns.
+* The run ends at 1.2 us, so a common mode still outside 20 mV in the last 200 ns
+* of it fails the row, although the row allows 2 us.
 let edge = 124n
 let outside = 0
-while edge < 2.48u
+while edge < 1.18u
   meas tran cm_at_edge find cm_error at=$&edge
   if cm_at_edge > 0.02
     let outside = edge
@@ -60,13 +62,14 @@ let settle_us = (124n - 100n) * 1e6
 if outside > 0
   let settle_us = (outside + 50n - 100n) * 1e6
 end
-if outside > 2.3u
+if outside > 0.97u
   let settle_us = 1e3
 end
-meas tran final_error find cm_error at=2.474u
+meas tran final_error find cm_error at=1.174u
 let final_mv = final_error * 1e3
 echo "settle_us = $&settle_us"
 echo "final_cm_error_mv = $&final_mv"
+rusage totiter tranpoints accept
 * Quit here, because batch mode would otherwise run the whole analysis a second time.
 quit
 .endc

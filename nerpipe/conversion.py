@@ -67,9 +67,13 @@ def figures(found, expect_codes, expect_overrange):
     if len(judged) != expect_codes or len(recovered) != expect_overrange:
         raise waves.RecordError(f"found {len(judged)} in-range and {len(recovered)} post-over-range codes, "
                                 f"expected {expect_codes} and {expect_overrange}")
-    result = {"code_error_lsb": max(abs(item.error) for item in judged)}
+    result = {}
+    if judged:
+        result["code_error_lsb"] = max(abs(item.error) for item in judged)
     if recovered:
         result["overrange_error_lsb"] = max(abs(item.error) for item in recovered)
+    if not result:
+        raise waves.RecordError("no code to judge was asked for")
     return result
 
 

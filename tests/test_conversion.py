@@ -68,3 +68,21 @@ def test_garbled_and_missing_fail(tmp_path):
     with pytest.raises(waves.RecordError):
         run(tmp_path, ideal_codes(INPUTS), drop=["valid"])
     assert conversion.main([str(tmp_path / "none.txt"), "--codes", "4"]) == 1
+
+
+def test_overrange_pairs_alone(tmp_path):
+    inputs = [0.42, -0.39, -0.42, 0.39]
+    codes = ideal_codes(inputs)
+    codes[1] += 2
+    codes[3] -= 1
+    synthetic.converter_record(tmp_path / "record.txt", inputs, codes)
+    found = conversion.conversions(waves.read(tmp_path / "record.txt", conversion.COLUMNS))
+    result = conversion.figures(found, expect_codes=0, expect_overrange=2)
+    assert "code_error_lsb" not in result
+    assert result["overrange_error_lsb"] == pytest.approx(abs(found[1].error))
+    assert result["overrange_error_lsb"] > 1.4
+
+
+def test_nothing_to_judge_fails():
+    with pytest.raises(waves.RecordError):
+        conversion.figures([], expect_codes=0, expect_overrange=0)

@@ -1,0 +1,144 @@
+"""Simulation budget of a signoff run, counted in Newton iterations."""
+
+import argparse
+import dataclasses
+import pathlib
+import re
+import sys
+
+TOTAL_LIMIT = 2_000_000
+RUN_LIMIT = 250_000
+HALF_PHASE_LIMIT = 1_100
+WALL_LIMIT_S = 40 * 60
+CONVERTER_RUN = "converter/tt"
+
+COUNT = re.compile(r"^(Total iterations|Transient timepoints|Accepted timepoints) = (\S+)\s*$")
+HALF_PHASES = re.compile(r"^half_phases = (\S+)\s*$")
+
+
+class BudgetError(ValueError):
+    """A run log that cannot be counted."""
+
+
+@dataclasses.dataclass
+class Run:
+    name: str
+    iterations: int
+    points: int | None
+    half_phases: float | None = None
+
+
+def _number(text, path, kind):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BudgetError(f"{path}: cannot read the {kind} '{text}'") from None
+    if value < 0 or value != value:
+        raise BudgetError(f"{path}: the {kind} is {text}")
+    return value
+
+
+def read_log(path, name):
+    """The last counts that ngspice's rusage printed in one run log."""
+    try:
+        lines = pathlib.Path(path).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BudgetError(f"cannot read {path}: {error}") from None
+    counts = {}
+    half_phases = None
+    for line in lines:
+        found = COUNT.match(line.strip())
+        if found:
+            counts[found.group(1)] = _number(found.group(2), path, found.group(1).lower())
+        found = HALF_PHASES.match(line.strip())
+        if found:
+            half_phases = _number(found.group(1), path, "half-phase count")
+    if "Total iterations" not in counts:
+        raise BudgetError(f"{path}: no 'Total iterations' line, so the run cannot be counted")
+    points = counts.get("Accepted timepoints")
+    return Run(name, int(counts["Total iterations"]), None if points is None else int(points), half_phases)
+
+
+def runs(folder):
+    """Every ngspice run below a signoff output folder, by its path from there."""
+    folder = pathlib.Path(folder)
+    logs = sorted(folder.rglob("run.log"))
+    if not logs:
+        raise BudgetError(f"no run.log below {folder}")
+    found = []
+    for log in logs:
+        name = str(log.parent.relative_to(folder))
+        found.append(read_log(log, name.removeprefix("spec/")))
+    return found
+
+
+def pending_keys(path):
+    keys = set()
+    for line in pathlib.Path(path).read_text().splitlines():
+        if line.strip() and not line.startswith("#"):
+            keys.add(line.split()[0])
+    return keys
+
+
+def judge(found, wall_s=None):
+    """Each limit as (key, text, met)."""
+    total = sum(run.iterations for run in found)
+    worst = max(found, key=lambda run: run.iterations)
+    verdicts = [
+        ("budget-total", f"whole run {total} iterations, limit {TOTAL_LIMIT}", total <= TOTAL_LIMIT),
+        ("budget-run", f"largest run {worst.name} {worst.iterations} iterations, limit {RUN_LIMIT}",
+         worst.iterations <= RUN_LIMIT),
+    ]
+    converter = [run for run in found if run.name == CONVERTER_RUN]
+    if converter:
+        run = converter[0]
+        if not run.half_phases:
+            raise BudgetError(f"the run {CONVERTER_RUN} does not print its half-phase count")
+        per = run.iterations / run.half_phases
+        verdicts.append(("budget-converter",
+                         f"converter at tt {per:.0f} iterations a half-phase, limit {HALF_PHASE_LIMIT}",
+                         per <= HALF_PHASE_LIMIT))
+    if wall_s is not None:
+        verdicts.append(("ci-time", f"make check {wall_s / 60:.1f} minutes, limit {WALL_LIMIT_S // 60}",
+                         wall_s <= WALL_LIMIT_S))
+    return verdicts
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("folder", help="output folder of signoff run, such as build/signoff/nerpipe")
+    parser.add_argument("--wall", type=float, help="wall time of make check in seconds")
+    parser.add_argument("--pending", help="pending list whose own keys hold limits open")
+    args = parser.parse_args(argv)
+    try:
+        found = runs(args.folder)
+        verdicts = judge(found, args.wall)
+        keys = pending_keys(args.pending) if args.pending else set()
+    except (BudgetError, OSError) as error:
+        print(f"budget: error: {error}", file=sys.stderr)
+        return 1
+
+    print(f"budget: {'run':44s} {'iterations':>11s} {'points':>9s}")
+    for run in found:
+        points = "none" if run.points is None else str(run.points)
+        print(f"budget: {run.name:44s} {run.iterations:11d} {points:>9s}")
+    print(f"budget: {'total of ' + str(len(found)) + ' runs':44s} {sum(run.iterations for run in found):11d} "
+          f"{sum(run.points or 0 for run in found):9d}")
+
+    failed = 0
+    for key, text, met in verdicts:
+        if met and key in keys:
+            print(f"budget: {key}: met ({text}), so its row must leave signoff/pending")
+            failed += 1
+        elif met:
+            print(f"budget: {key}: met ({text})")
+        elif key in keys:
+            print(f"budget: {key}: unmet, listed in signoff/pending ({text})")
+        else:
+            print(f"budget: {key}: unmet ({text})")
+            failed += 1
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

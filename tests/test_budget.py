@@ -1,0 +1,105 @@
+import pytest
+
+from nerpipe import budget
+
+
+def write_run(folder, name, iterations, points=1000, half_phases=None, extra=""):
+    run = folder / "spec" / name
+    run.mkdir(parents=True)
+    text = "No. of Data Rows : 12\n"
+    if half_phases is not None:
+        text += f"half_phases = {half_phases}\n"
+    if iterations is not None:
+        text += f"Total iterations = {iterations}\n\nTransient timepoints = {points}\n\nAccepted timepoints = {points}\n"
+    (run / "run.log").write_text(text + extra + "ngspice-45 done\n")
+
+
+def figures(tmp_path, capsys, *options):
+    status = budget.main([str(tmp_path), *options])
+    printed = capsys.readouterr()
+    return status, printed.out + printed.err
+
+
+def test_totals_and_half_phases(tmp_path, capsys):
+    write_run(tmp_path, "converter/tt", 150_000, half_phases=150)
+    write_run(tmp_path, "startup/tt", 40_000)
+    status, text = figures(tmp_path, capsys)
+    assert status == 0
+    assert "total of 2 runs" in text and "190000" in text
+    assert "converter at tt 1000 iterations a half-phase" in text
+
+
+def test_converter_over_its_half_phase_limit(tmp_path, capsys):
+    write_run(tmp_path, "converter/tt", 220_000, half_phases=100)
+    status, text = figures(tmp_path, capsys)
+    assert status == 1
+    assert "budget-converter: unmet (converter at tt 2200 iterations" in text
+
+
+@pytest.mark.parametrize("order", [(260_000, 90_000), (90_000, 260_000)])
+def test_largest_run_in_either_order(tmp_path, capsys, order):
+    write_run(tmp_path, "settling/tt", order[0])
+    write_run(tmp_path, "startup/tt", order[1])
+    status, text = figures(tmp_path, capsys)
+    assert status == 1
+    worst = "settling/tt" if order[0] > order[1] else "startup/tt"
+    assert f"largest run {worst} 260000 iterations" in text
+
+
+def test_total_limit(tmp_path, capsys):
+    for corner in range(9):
+        write_run(tmp_path, f"settling/c{corner}", 240_000)
+    status, text = figures(tmp_path, capsys)
+    assert status == 1
+    assert "budget-total: unmet (whole run 2160000 iterations" in text
+
+
+def test_pending_row_holds_an_unmet_limit_open(tmp_path, capsys):
+    write_run(tmp_path, "converter/tt", 220_000, half_phases=100)
+    pending = tmp_path / "pending"
+    pending.write_text("# open rows\nbudget-converter still twice the aim after three attempts\n")
+    status, text = figures(tmp_path, capsys, "--pending", str(pending))
+    assert status == 0
+    assert "budget-converter: unmet, listed in signoff/pending" in text
+
+
+def test_pending_row_of_a_met_limit_fails(tmp_path, capsys):
+    write_run(tmp_path, "startup/tt", 40_000)
+    pending = tmp_path / "pending"
+    pending.write_text("budget-run no run may exceed the limit\n")
+    status, text = figures(tmp_path, capsys, "--pending", str(pending))
+    assert status == 1
+    assert "must leave signoff/pending" in text
+
+
+def test_wall_time(tmp_path, capsys):
+    write_run(tmp_path, "startup/tt", 40_000)
+    assert figures(tmp_path, capsys, "--wall", "2100")[0] == 0
+    status, text = figures(tmp_path, capsys, "--wall", "4800")
+    assert status == 1
+    assert "make check 80.0 minutes" in text
+
+
+def test_run_without_counts_fails(tmp_path, capsys):
+    write_run(tmp_path, "startup/tt", 40_000)
+    write_run(tmp_path, "settling/tt", None)
+    status, text = figures(tmp_path, capsys)
+    assert status == 1
+    assert "settling/tt/run.log: no 'Total iterations' line" in text
+
+
+def test_garbled_count_fails(tmp_path, capsys):
+    write_run(tmp_path, "startup/tt", 40_000, extra="Total iterations = 4x000\n")
+    status, text = figures(tmp_path, capsys)
+    assert status == 1
+    assert "cannot read the total iterations" in text
+
+
+def test_converter_without_half_phases_fails(tmp_path, capsys):
+    write_run(tmp_path, "converter/tt", 100_000)
+    assert figures(tmp_path, capsys)[0] == 1
+
+
+def test_empty_folder_fails(tmp_path, capsys):
+    assert figures(tmp_path, capsys)[0] == 1
+    assert figures(tmp_path / "none", capsys)[0] == 1
