@@ -67,7 +67,7 @@ Cwlogic clk_logic 0 10f
 Cwdhi dec_hi 0 15f
 Cwdlo dec_lo 0 15f
 
-.tran 0.1n 560n
+.tran 2n 560n
 
 .control
 run
