@@ -9,8 +9,9 @@ nerpipe residue settling, each phase against a slow run of the same stage
 .param thalf=50n
 .param tstart={4.5*thalf}
 
-* Held pixel +0.3311 V, then -0.1537 V (+0.237 V after)
+* Held pixel +0.3311 V, then -0.1537 V, then +0.237 V
 * The first two together put every digit on both sets, so the slow fit sees each.
+* The slow run converts the third as well, because a line through two holds leaves no residual.
 .param t0={tstart-5*thalf}
 vinp vinp_src 0 pwl(0 0.76555
 + {t0+10*thalf} 0.76555 {t0+10*thalf+20n} 0.52315
@@ -27,7 +28,7 @@ vinn vinn_src 0 pwl(0 0.43445
 set wr_singlescale
 set wr_vecnames
 
-* Run two conversions at speed, then two at a tenth of the speed
+* Run two conversions at speed, then three at a tenth of the speed
 tran 0.1n 1.3u uic
 let vout = v(outp) - v(outn)
 let vin = v(vinp_src) - v(vinn_src)
@@ -46,7 +47,7 @@ wrdata settle_fast.txt vout vin ph1 ph2 ph1e ph2e rst sample hold a_rp a_rn a_rc
 
 alterparam thalf=500n
 reset
-tran 5n 12.5u uic
+tran 5n 17.5u uic
 let vout = v(outp) - v(outn)
 let vin = v(vinp_src) - v(vinn_src)
 let ph1 = v(xdut.ph1)

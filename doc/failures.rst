@@ -51,6 +51,12 @@ Bootstrap capacitor bottom at -0.29 V
 Clamp node kicked by control edges
    The long-L pull-down's gate-channel capacitance kicked the clamp node to -0.25 V and +1.3 V. A short switching device now sits in series with a long device whose gate is on vdd.
 
+Settled residue bent by the top-plate switch
+   At ss_cold the slow settling run missed the three-parameter residue model by up to 0.66 mV in the phases with digit 0, with the sign of the input, and the fitted gains came out 2.003 to 2.004. A stage deck driven from sources, with the digits set by hand, showed that the departure follows the sampled input alone (0.0105 x near zero, levelling off at 1.3 mV beyond 120 mV), whatever the digit, and vanished when either the top-plate switch or the output switch was made ideal. The channel charge of the 10 um top-plate switch splits at turn-off through the output switch, whose resistance follows the signal at ss_cold. The top-plate switch is now 1.8 um with L = 0.3 um (6.6 kOhm at ss_cold, a 2.3 ns sampling time constant), the output-switch PMOS is twice its NMOS (at most 1.0 kOhm over 0.35 to 0.85 V at ss_cold), and the largest residual of the slow fit at ss_cold is 0.05 mV.
+
+Carry from the reference switches
+   With the switch fix in place the slow fit still missed by 0.16 mV at tt and 0.28 mV at ff_hot, and the misses followed the digit of the phase before. The reference switches of the set that amplified before leave charge on the shared summing node when that set lets go of it. The charge vanished with ideal reference switches and did not change without the comparators. It moves every digit's weight alike, as a reference lower by half of it would, so it costs gain and no linearity. The settling and matching fits carry it as a fourth term, c times the previous digit (0.02 mV at ss_cold to 0.19 mV at ff_hot), and their largest residuals drop to 0.002 to 0.058 mV.
+
 Output switch RC of 0.49 ns at ss_cold
    Five switches on each bottom node add 56 fF, so 6 um output switches were too small. The output switches are a separate 10 um cell, and the reference switches stay at 6 um.
 
@@ -128,3 +134,12 @@ Matching fit without enough distinct digits
 
 comp_hi's threshold moved before d7
    With ``last`` on comp_hi's reference switches, a ``last`` that rises on the HP9 clock edge moves the threshold while d7 is decided, and d7 came out 1 for a residue of +60 mV (bench ``last_threshold`` on a copy, tt). clockgen now gives comp_hi ``last`` AND ph1, which rises about 12 ns after the edge.
+
+Matching bench
+--------------
+
+Matching bench started with uic
+   The stage-level matching bench first started with ``uic`` like the converter decks. The output common mode then sat near 1.15 V for the first 300 ns, and the fitted gains moved by 0.25 % between runs. Under ``uic`` the internal nodes of the transistors and of cap_cmim start at 0 V, where .ic cannot reach them, so the CMFB net (sense capacitors and about 0.5 pF of sink gate) lost its charge, and only the switched-capacitor refresh restored it over many phases. The bench now takes an operating point with the .ic values held, which costs about 210 iterations and starts the common mode at 0.600 to 0.607 V.
+
+Set controls on the phase edges
+   Moving the set controls and DAC selects of the matching bench onto the main phase edges, without the 0.2 ns lag that the clock generator's gates give them, cut a nominal run from 15,765 to 13,913 Newton iterations, but set B's fit residual grew from 0.076 to 0.389 mV in the two phases with digit +1, which run while set A samples the pixel. The bench keeps the lag of the clock generator.

@@ -1,10 +1,18 @@
 """Own settling error of every amplification phase, against a fit from a slow run.
 
-The stage gives y = G x - Gd d Vref + o for each set, where x is what the set
-sampled. G, Gd and o are fitted for set A and set B from a slow record read just
-before each comparator reset, where the output is settled and free of kickback.
+The stage gives y = G x - Gd d Vref + o + c p for each set, where x is what the
+set sampled and p is the digit of the phase before. G, Gd, o and c are fitted for
+set A and set B from a slow record read just before each comparator reset, where
+the output is settled and free of kickback. A fit that misses any slow read by
+more than 0.1 mV fails the run.
+
 In the fast record each phase is judged against the value that its own set
 sampled in that record, so an error never compounds from phase to phase.
+
+The carry c is charge from the reference switches of the set that amplified
+before, left on the summing node when that set lets go of it, so it follows that
+set's digit. It moves every digit's weight alike, as a reference lower by c/2
+would, so it costs gain and no linearity.
 """
 
 import argparse
@@ -16,6 +24,7 @@ import numpy as np
 from nerpipe import waves
 
 VREF = 0.4
+RESIDUAL_LIMIT = 0.1e-3
 LOGIC = ["ph1", "ph2", "ph1e", "ph2e", "rst", "sample", "hold", "a_rp", "a_rn", "a_rc", "b_rp", "b_rn", "b_rc"]
 COLUMNS = ["vout", "vin", *LOGIC]
 NS = 1e-9
@@ -34,6 +43,7 @@ class Phase:
     y_edge: float
     y_read: float
     number: int = 0  # half-phase within its conversion, 1 to 10
+    previous: int = 0  # digit of the phase before
 
 
 @dataclasses.dataclass
@@ -41,9 +51,12 @@ class Fit:
     gain: float
     dac_gain: float
     offset: float
+    carry: float = 0.0      # per digit of the phase before
+    worst: Phase = None     # phase with the largest residual
+    residual: float = 0.0   # its residual, in volts
 
-    def predict(self, x, digit):
-        return self.gain * x - self.dac_gain * digit * VREF + self.offset
+    def predict(self, x, digit, previous=0):
+        return self.gain * x - self.dac_gain * digit * VREF + self.offset + self.carry * previous
 
 
 def _intervals(time, signal, level):
@@ -65,7 +78,7 @@ def _one(times, low, high, what):
 
 
 def phases(record):
-    """Every complete amplification phase from the first HP1 on, in time order."""
+    """Every complete amplification phase from the first HP2 on, in time order."""
     time = record["time"]
     # Judge every control against the phase's own swing, because a select may stay low for a whole run.
     level = dict.fromkeys(LOGIC, waves.logic_level(record["ph1"]))
@@ -126,26 +139,40 @@ def phases(record):
         expected = {1: "zero", 2: "hold"}.get(phase.number, "amp")
         if phase.kind != expected or phase.side != "AB"[phase.number % 2 == 1]:
             raise waves.RecordError(f"HP{phase.number} at {phase.start / NS:.1f} ns is set {phase.side} {phase.kind}")
-    return found
+    for before, phase in zip(found, found[1:]):
+        phase.previous = before.digit
+    # Leave out the first zero phase, because its summing node still holds the charge of the start-up,
+    # which that phase absorbs by design, so it amplifies no known input.
+    return found[1:]
+
+
+def _largest(fitted, chosen):
+    residuals = [p.y_read - fitted.predict(p.x, p.digit, p.previous) for p in chosen]
+    index = int(np.argmax(np.abs(residuals)))
+    fitted.worst, fitted.residual = chosen[index], float(residuals[index])
+    return fitted
 
 
 def fit(found, with_hold=True):
-    """Least-squares fits for set A, set B and, where asked, the hold, from settled reads."""
+    """Least-squares fits for set A, set B and, where asked, the hold, from settled reads.
+
+    Each fit keeps its largest residual, so it needs more reads than parameters.
+    """
     fits = {}
     for name, chosen in (("A", [p for p in found if p.side == "A" and p.kind == "amp"]),
                          ("B", [p for p in found if p.side == "B"])):
-        rows = np.array([[p.x, -p.digit * VREF, 1.0] for p in chosen])
-        if len(rows) < 4 or np.linalg.matrix_rank(rows, tol=1e-6) < 3:
-            raise waves.RecordError(f"the slow record does not exercise set {name} enough to fit gain, DAC and offset")
+        rows = np.array([[p.x, -p.digit * VREF, 1.0, p.previous] for p in chosen])
+        if len(rows) < 5 or np.linalg.matrix_rank(rows, tol=1e-6) < 4:
+            raise waves.RecordError(f"the slow record does not exercise set {name} enough to fit gain, DAC, offset and carry")
         solution = np.linalg.lstsq(rows, np.array([p.y_read for p in chosen]), rcond=None)[0]
-        fits[name] = Fit(*map(float, solution))
+        fits[name] = _largest(Fit(*map(float, solution)), chosen)
     if with_hold:
         held = [p for p in found if p.kind == "hold"]
         rows = np.array([[p.x, 1.0] for p in held])
-        if len(rows) < 2 or np.linalg.matrix_rank(rows, tol=1e-6) < 2:
-            raise waves.RecordError("the slow record needs two holds of different inputs")
+        if len(rows) < 3 or np.linalg.matrix_rank(rows, tol=1e-6) < 2:
+            raise waves.RecordError(f"the slow record holds {len(rows)} inputs, and a hold fit with a residual needs three")
         gain, offset = np.linalg.lstsq(rows, np.array([p.y_read for p in held]), rcond=None)[0]
-        fits["hold"] = Fit(float(gain), 0.0, float(offset))
+        fits["hold"] = _largest(Fit(float(gain), 0.0, float(offset)), held)
     for name, expected in (("A", 2.0), ("B", 2.0), ("hold", 1.0)):
         if name not in fits:
             continue
@@ -160,7 +187,7 @@ def model_of(phase, fits):
 
 def errors(found, fits):
     """Each phase's own error at its early edge, in volts."""
-    return [phase.y_edge - model_of(phase, fits).predict(phase.x, phase.digit) for phase in found]
+    return [phase.y_edge - model_of(phase, fits).predict(phase.x, phase.digit, phase.previous) for phase in found]
 
 
 def main(argv=None):
@@ -171,7 +198,10 @@ def main(argv=None):
         print("settling: reading the slow record", flush=True)
         fits = fit(phases(waves.read(f"{args.folder}/settle_slow.txt", COLUMNS)))
         for name, value in fits.items():
-            print(f"settling: fit {name:4s} gain {value.gain:.5f}  dac gain {value.dac_gain:.5f}  offset {value.offset * 1e3:+.3f} mV")
+            worst = value.worst
+            print(f"settling: fit {name:4s} gain {value.gain:.5f}  dac gain {value.dac_gain:.5f}  offset {value.offset * 1e3:+.3f} mV  "
+                  f"carry {value.carry * 1e3:+.3f} mV  "
+                  f"largest residual {value.residual * 1e3:+.3f} mV (HP{worst.number} digit {worst.digit:+d} input {worst.x * 1e3:+.2f} mV)")
         print("settling: reading the fast record", flush=True)
         fast = phases(waves.read(f"{args.folder}/settle_fast.txt", COLUMNS))
         found = errors(fast, fits)
@@ -181,6 +211,12 @@ def main(argv=None):
     for phase, error in zip(fast, found):
         print(f"settling: HP{phase.number:<2d} set {phase.side} {phase.kind:4s} digit {phase.digit:+d}  "
               f"input {phase.x * 1e3:+8.2f} mV  output {phase.y_edge * 1e3:+8.2f} mV  own error {error * 1e3:+.3f} mV")
+    # Judge nothing against a model that the slow record does not follow
+    misfit = [name for name, value in fits.items() if not abs(value.residual) <= RESIDUAL_LIMIT]
+    if misfit:
+        print(f"settling: error: the fit of {', '.join(misfit)} departs from the slow record by more than "
+              f"{RESIDUAL_LIMIT * 1e3:.1f} mV", file=sys.stderr)
+        return 1
     print(f"residue_error_mv = {max(abs(value) for value in found) * 1e3:.4f}")
     print(f"phases_judged = {len(found)}")
     return 0

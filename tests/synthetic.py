@@ -14,12 +14,15 @@ def decide(value, last=False):
 
 
 def stage_record(path, inputs, half=50 * NS, gains=(2.0, 2.0), dac=(1.0, 1.0), offsets=(0.0, 0.0),
-                 hold=(1.0, 0.0), own_errors=None, drop=(), garble=None):
+                 hold=(1.0, 0.0), carry=(0.0, 0.0), own_errors=None, settled_errors=None, drop=(), garble=None):
     """Write a wrdata-style record of an ideal stage converting each held input once.
 
-    gains, dac and offsets are for set A and set B. own_errors gives, in order, the
+    gains, dac, offsets and carry are for set A and set B. carry multiplies the digit
+    of the phase before, in the amplifying and zero phases. own_errors gives, in order, the
     error each amplification phase shows at its early edge (after the comparators
-    have decided), which the next set then samples.
+    have decided), which the next set then samples. settled_errors gives, in order,
+    a departure of each phase's settled output from the model, seen all through
+    the phase, so the comparators and the next set see it too.
     """
     lead = 2 * half
     total = lead + len(inputs) * 10 * half + 2 * half
@@ -31,12 +34,14 @@ def stage_record(path, inputs, half=50 * NS, gains=(2.0, 2.0), dac=(1.0, 1.0), o
                ["vout", "vin", "ph1", "ph2", "ph1e", "ph2e", "rst", "sample", "hold",
                 "a_rp", "a_rn", "a_rc", "b_rp", "b_rn", "b_rc"]}
     errors = iter(own_errors if own_errors is not None else [])
+    departures = iter(settled_errors if settled_errors is not None else [])
 
     def span(name, begin, end, value=HIGH):
         columns[name][(time >= begin) & (time < end)] = value
 
     vout_edge = 0.0
     previous = 0.0
+    last_digit = 0
     for number, value in enumerate(inputs):
         begin = lead + number * 10 * half
         span("vin", begin - 4 * half, total, value)
@@ -49,7 +54,7 @@ def stage_record(path, inputs, half=50 * NS, gains=(2.0, 2.0), dac=(1.0, 1.0), o
             span(early, start, stop - 0.5 * NS)
             if hp == 1:
                 span("sample", edge + 7 * NS, edge + 2 * half + 7 * NS)
-                target, digit, kind = offsets[1], 0, "zero"
+                target, digit, kind = offsets[1] + carry[1] * last_digit, 0, "zero"
                 span("b_rc", start, stop)
             elif hp == 2:
                 span("hold", edge + 7 * NS, edge + 2 * half + 7 * NS)
@@ -57,14 +62,16 @@ def stage_record(path, inputs, half=50 * NS, gains=(2.0, 2.0), dac=(1.0, 1.0), o
             else:
                 side = 0 if hp % 2 == 0 else 1
                 digit = decide(previous, last=(hp == 10))
-                target = gains[side] * vout_edge - dac[side] * digit * VREF + offsets[side]
+                target = gains[side] * vout_edge - dac[side] * digit * VREF + offsets[side] + carry[side] * last_digit
                 prefix = "ab"[side]
                 span(f"{prefix}_{ {1: 'rp', 0: 'rc', -1: 'rn'}[digit] }", start, stop)
+            target += next(departures, 0.0)
             error = next(errors, 0.0)
             span("vout", start - 1.5 * NS, stop, target)
             span("vout", edge + half + 5 * NS, stop, target + error)
             previous = target
             vout_edge = target + error
+            last_digit = digit
     span("rst", lead + len(inputs) * 10 * half, lead + len(inputs) * 10 * half + 3 * NS)
     write(path, time, columns, drop, garble)
 
