@@ -1,95 +1,100 @@
 * Clock generator
 .include gates.spice
 
-* The gate capacitor holds less charge where the threshold is high, which
-* partly offsets the weaker inverter at the slow corners.
-.subckt ng_delay a y vdd vss wc=2u lc=2u
-XI a y vdd vss ng_inv wn=0.4u wp=1.2u l=1u $ long channel, 1 to 2 ns a stage
-XC vss y vss vss sg13_lv_nmos w={wc} l={lc} ng=1 $ gate capacitance on y, sets the delay
-.ends ng_delay
-
 .subckt clockgen clk sample hold last clear ph1 ph2 ph1e ph2e a_smp a_cso a_cfo b_cso b_cfo b_clr comp_rst comp_last clk_logic vdd vss
 
 * Buffer the clock input
-XIin clk clk_b vdd vss ng_inv wn=1u wp=2u $ drives the buffer and the fall NAND
-XIbuf clk_b clk_in vdd vss ng_inv wn=1u wp=2u $ drives the long-channel first delay stage
+XIin clk clk_b vdd vss ng_inv wn=1u wp=2u $ drives the buffer, one RC delay and the fall NAND
+XIbuf clk_b clk_in vdd vss ng_inv wn=1u wp=2u $ drives three RC delays
 
-* Delay the clock, tapped after even stage counts so that both edges match
-XD1 clk_in d1 vdd vss ng_delay wc=1.6u lc=2u $ reset end, 2.7 ns
-XD2 d1 d2 vdd vss ng_delay wc=1.6u lc=2u $ as XD1
-XD3 d2 d3 vdd vss ng_delay wc=2.6u lc=2.4u $ logic clock, 6.5 ns
-XD4 d3 d4 vdd vss ng_delay wc=2.6u lc=2.4u $ as XD3
-XD5 d4 d5 vdd vss ng_delay wc=2u lc=2.4u $ early phase, 10 ns
-XD6 d5 d6 vdd vss ng_delay wc=2u lc=2.4u $ as XD5
+* Delay the clock with RC ramps, each read by one gate
+* Poly resistors and MIM capacitors move by about 20 percent over corners, less
+* than gate delays, and a smooth ramp costs the simulator few time points.
+XRrst clk_in ramp_rst vss rppd w=0.5u l=29u $ 15 kOhm
+XCrst ramp_rst vss cap_cmim w=8.1u l=8.1u $ 100 fF, 1.5 ns, reset ends about 1.6 ns after the edge
+XRlog clk_in ramp_log vss rppd w=0.5u l=29u $ 15 kOhm
+XClog ramp_log vss cap_cmim w=14u l=14u $ 300 fF, 4.5 ns, logic clock about 4 ns after the edge
+XRpa clk_in ramp_pa vss rppd w=0.5u l=58u $ 30 kOhm
+XCpa ramp_pa vss cap_cmim w=16.3u l=16.3u $ 400 fF, 12 ns, early phase about 10 ns after the edge
+XRpb clk_b ramp_pb vss rppd w=0.5u l=58u $ as XRpa, from the inverted clock
+XCpb ramp_pb vss cap_cmim w=16.3u l=16.3u $ as XCpa
 
-* Reset the comparators from each clock edge to the first tap
-XIr1 d2 reset_b vdd vss ng_inv
+* Reset the comparators from each clock edge to the end of the first ramp
+XIr1 ramp_rst reset_b vdd vss ng_inv wn=1u wp=1.5u $ threshold near half the supply
 XIr2 reset_b reset_d vdd vss ng_inv
-XNrr clk_in reset_b rise_b vdd vss ng_nand2
+XNrr clk reset_b rise_b vdd vss ng_nand2
 XNrf clk_b reset_d fall_b vdd vss ng_nand2
 XNrst rise_b fall_b comp_rst vdd vss ng_nand2 wn=2u wp=2u $ two comparators and 20 fF of wire
 
 * Clock the logic
-XIl1 d4 logic_b vdd vss ng_inv
+XIl1 ramp_log logic_b vdd vss ng_inv wn=1u wp=1.5u $ threshold near half the supply
 XIl2 logic_b clk_logic vdd vss ng_inv wn=1u wp=2u $ 10 fF of logic on clk_logic
 
-* Buffer the phase tap
-XIx1 d6 x_b vdd vss ng_inv
-XIx2 x_b x vdd vss ng_inv
+* Square each phase ramp in one gate
+XIxa ramp_pa x_b vdd vss ng_inv wn=1u wp=1.5u $ threshold near half the supply
+XIxb ramp_pb x vdd vss ng_inv wn=1u wp=1.5u $ threshold near half the supply
 
-* Release each phase only after the other main phase has fallen
-XNc1 x_b lock2 core1 vdd vss ng_nor2
-XNc2 x lock1 core2 vdd vss ng_nor2
+* Drive each early phase from the gate that waits for the other main phase
+XNc1 x_b lock2 ph1e vdd vss ng_nor2 wn=2u wp=8u $ 30 fF of switch driver and wire, and XIm1
+XNc2 x lock1 ph2e vdd vss ng_nor2 wn=2u wp=8u $ as XNc1
 
-* Drive the early phases
-XIe1 core1 early1_b vdd vss ng_inv
-XIe1o early1_b ph1e vdd vss ng_inv wn=1.5u wp=3u $ 30 fF of switch driver and wire
-XIe2 core2 early2_b vdd vss ng_inv
-XIe2o early2_b ph2e vdd vss ng_inv wn=1.5u wp=3u $ as XIe1o
-
-* Hold the main phases 0.5 ns past the early ones
-XIt1 core1 late1_b vdd vss ng_delay wc=1u lc=1u $ holds ph1 0.5 ns past ph1e
-XIt1d late1_b late1 vdd vss ng_inv
-XNm1 core1 late1 main1_b vdd vss ng_nor2
+* Drive each main phase two gates after its early phase
+XIm1 ph1e main1_b vdd vss ng_inv wn=2u wp=4u $ main driver, six control gates and the lock delay, 40 fF
 XIm1o main1_b ph1 vdd vss ng_inv wn=2u wp=4u $ 60 fF with the opamp, refsel and controls
-XIt2 core2 late2_b vdd vss ng_delay wc=1u lc=1u $ as XIt1
-XIt2d late2_b late2 vdd vss ng_inv
-XNm2 core2 late2 main2_b vdd vss ng_nor2
+XIm2 ph2e main2_b vdd vss ng_inv wn=2u wp=4u $ as XIm1
 XIm2o main2_b ph2 vdd vss ng_inv wn=2u wp=4u $ as XIm1o
 
-* Delay the main phases for the non-overlap
-XIk1 ph1 lock1_b vdd vss ng_delay wc=2.4u lc=2.4u $ 1.5 ns of non-overlap
-XIk1d lock1_b lock1 vdd vss ng_inv
-XIk2 ph2 lock2_b vdd vss ng_delay wc=2.4u lc=2.4u $ as XIk1
-XIk2d lock2_b lock2 vdd vss ng_inv
+* Hold off the other phase until the ramp after a main phase has risen
+* The early phase empties the ramp at once, so that the lock rises inside the
+* same edge and no slow tail follows it.
+XRk1 main1_b ramp_k1 vss rppd w=0.5u l=24u $ 12 kOhm
+XCk1 ramp_k1 vss cap_cmim w=8.1u l=8.1u $ 100 fF, 1.2 ns, about 1.2 ns of non-overlap
+XMk1 ramp_k1 ph1e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ overrides XRk1, 0.1 ns to empty XCk1
+XIk1 ramp_k1 lock1 vdd vss ng_inv wn=1u wp=1u $ loads only XNc2
+XRk2 main2_b ramp_k2 vss rppd w=0.5u l=24u $ as XRk1
+XCk2 ramp_k2 vss cap_cmim w=8.1u l=8.1u $ as XCk1
+XMk2 ramp_k2 ph2e vss vss sg13_lv_nmos w=1u l=0.13u ng=1 $ as XMk1
+XIk2 ramp_k2 lock2 vdd vss ng_inv wn=1u wp=1u $ as XIk1
 
-* Complement the logic levels and phases
+* Complement the logic levels
 XIs sample sample_b vdd vss ng_inv
 XIh hold hold_b vdd vss ng_inv
 XIc clear clear_b vdd vss ng_inv
-XIp1 ph1 ph1_b vdd vss ng_inv
-XIp2 ph2 ph2_b vdd vss ng_inv
+XIl last last_b vdd vss ng_inv
 
-* Gate the set controls
-* They are made from the driven ph1 and ph2, so that none can fall before the
-* early phase has opened the top plates.
-XNas ph1 sample smp_b vdd vss ng_nand2
-XIas smp_b a_smp vdd vss ng_inv wn=1u wp=2u $ 30 fF of switch driver and wire
-XNa1 ph1 sample_b track_b vdd vss ng_nand2
-XNa2 ph2 hold held_b vdd vss ng_nand2
-XNaso track_b held_b a_cso vdd vss ng_nand2 wn=1.5u wp=1.5u $ 30 fF of switch driver and wire
-XNafo track_b ph2_b a_cfo vdd vss ng_nand2 wn=1.5u wp=1.5u $ as XNaso
-XNb1 ph2 clear_b amp_b vdd vss ng_nand2
-XIbso amp_b b_cso vdd vss ng_inv wn=1u wp=2u $ as XIas
-XNbfo ph1_b amp_b b_cfo vdd vss ng_nand2 wn=1.5u wp=1.5u $ as XNaso
-XNb2 ph2 clear clr_b vdd vss ng_nand2
-XIbcl clr_b b_clr vdd vss ng_inv wn=1u wp=2u $ as XIas
+* Gate the set controls, one gate from the inverted main phases
+* They switch with the main phases. sccore drives the summing switches in one
+* stage and the bottom plates in two, so the top plates still open first.
+XNas main1_b sample_b a_smp vdd vss ng_nor2 wn=1u wp=4u $ 30 fF of switch driver and wire
+XNaso main1_b sample main2_b hold_b a_cso vdd vss ng_oai22 wn=2u wp=4u $ as XNas
+XNafo main1_b sample main2_b a_cfo vdd vss ng_oai21 wn=2u wp=4u $ as XNas
+XNbso main2_b clear b_cso vdd vss ng_nor2 wn=1u wp=4u $ as XNas
+XNbfo main2_b clear main1_b b_cfo vdd vss ng_oai21 wn=2u wp=4u $ as XNas
+XNbcl main2_b clear_b b_clr vdd vss ng_nor2 wn=1u wp=4u $ as XNas
 
 * Move comp_hi's reference pair to vcm only inside phi1 of HP9. last rises on
-* the clock edge that starts HP9, and d7 is decided 3 to 4.5 ns after it with
-* the +Vref/4 threshold; ph1 rises about 12 ns after that edge and falls about
-* 10 ns after the next one, after b8 is decided at 0.
-XNl ph1 last last_b vdd vss ng_nand2
-XIl last_b comp_last vdd vss ng_inv wn=1u wp=2u $ four reference switches and 10 fF of wire
+* the clock edge that starts HP9, and d7 is decided 2 to 4 ns after it with
+* the +Vref/4 threshold. ph1 rises 9 to 15 ns after that edge and falls 8 to
+* 13 ns after the next one, after b8 is decided at 0.
+XNl main1_b last_b comp_last vdd vss ng_nor2 wn=1u wp=4u $ four reference switches and 10 fF of wire
+
+* Estimated wiring of the internal nets, 10 to 20 um each
+Cwclkb clk_b vss 3f
+Cwclkin clk_in vss 3f
+Cwresetb reset_b vss 2f
+Cwresetd reset_d vss 2f
+Cwriseb rise_b vss 2f
+Cwfallb fall_b vss 2f
+Cwlogicb logic_b vss 2f
+Cwx x vss 2f
+Cwxb x_b vss 2f
+Cwmain1b main1_b vss 3f
+Cwmain2b main2_b vss 3f
+Cwlock1 lock1 vss 2f
+Cwlock2 lock2 vss 2f
+Cwsmpb sample_b vss 2f
+Cwholdb hold_b vss 2f
+Cwclearb clear_b vss 2f
+Cwlastb last_b vss 2f
 
 .ends clockgen

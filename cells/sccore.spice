@@ -8,20 +8,20 @@
 * Buffer every control into both gate phases
 XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ 70 fF of top-plate switch gates a phase
 XD_PH2E ph2e ph2e_buf ph2e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ same as ph1e, for equal A and B edges
-XD_PH1 ph1 ph1_buf ph1_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two summing switches, 20 fF
-XD_PH2 ph2 ph2_buf ph2_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ same as ph1
+XD_PH1 ph1 ph1_buf ph1_bar vdd vss sc_driver1 wn=0.5u wp=1u $ one stage, so the summing switches open before the bottom plates
+XD_PH2 ph2 ph2_buf ph2_bar vdd vss sc_driver1 wn=0.5u wp=1u $ same as ph1
 XD_A_SMP a_smp a_smp_buf a_smp_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two bootstrap circuits, 10 fF
 XD_A_CSO a_cso a_cso_buf a_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two output switches, 60 fF a phase
 XD_A_CFO a_cfo a_cfo_buf a_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
-XD_A_RP a_rp a_rp_buf a_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two reference switches, 36 fF a phase
-XD_A_RC a_rc a_rc_buf a_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
-XD_A_RN a_rn a_rn_buf a_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
+XD_A_RP a_rp a_rp_buf a_rp_bar vdd vss sc_driver1 wn=1u wp=2u $ two reference switches, NMOS gates driven by the select itself
+XD_A_RC a_rc a_rc_buf a_rc_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_A_RN a_rn a_rn_buf a_rn_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
 XD_B_CSO b_cso b_cso_buf b_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
 XD_B_CFO b_cfo b_cfo_buf b_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
 XD_B_CLR b_clr b_clr_buf b_clr_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ four reference switches
-XD_B_RP b_rp b_rp_buf b_rp_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
-XD_B_RC b_rc b_rc_buf b_rc_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
-XD_B_RN b_rn b_rn_buf b_rn_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_RP
+XD_B_RP b_rp b_rp_buf b_rp_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_B_RC b_rc b_rc_buf b_rc_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_B_RN b_rn b_rn_buf b_rn_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
 
 * Draw set A units for a 4x4 common centroid with set B
 * Two 6x6 um units a capacitor give 0.12 % sigma for the A/B gain difference and 0.19 mV of kT/C.

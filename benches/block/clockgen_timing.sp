@@ -43,9 +43,11 @@ Xlo lp ln vrefn vrefp vcm 0 comp_rst dec_lo dec_lo_b vddk 0 comparator
 Xsel dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vddr 0 refsel
 
 * Load the phases and controls with sccore switch drivers, 10 fF of gate and
-* 20 fF of wire each, and ph1 and ph2 with the opamp CMFB drivers, 10 fF
-Cwph1 ph1 0 40f
-Cwph2 ph2 0 40f
+* 20 fF of wire each. ph1 and ph2 also carry the summing-switch NMOS gates,
+* 15 fF, which their one-stage drivers leave on the phase, and the opamp CMFB
+* drivers, 10 fF.
+Cwph1 ph1 0 55f
+Cwph2 ph2 0 55f
 Cwph1e ph1e 0 30f
 Cwph2e ph2e 0 30f
 Cwasmp a_smp 0 30f
@@ -54,22 +56,27 @@ Cwacfo a_cfo 0 30f
 Cwbcso b_cso 0 30f
 Cwbcfo b_cfo 0 30f
 Cwbclr b_clr 0 30f
-* Load comp_rst with 20 fF of wire, clk_logic with 10 fF of logic, and the
-* refsel outputs as in its own bench
+* Load comp_rst with 20 fF of wire, clk_logic with 10 fF of logic, and each
+* select with two reference-switch NMOS gates, its driver and 15 fF of wire
 Cwrst comp_rst 0 20f
 Cwlogic clk_logic 0 10f
-Cwarp a_rp 0 25f
-Cwarc a_rc 0 25f
-Cwarn a_rn 0 25f
-Cwbrp b_rp 0 25f
-Cwbrc b_rc 0 25f
-Cwbrn b_rn 0 25f
+Cwarp a_rp 0 45f
+Cwarc a_rc 0 45f
+Cwarn a_rn 0 45f
+Cwbrp b_rp 0 45f
+Cwbrc b_rc 0 45f
+Cwbrn b_rn 0 45f
 Cwdahi dec_a_hi 0 15f
 Cwdalo dec_a_lo 0 15f
 Cwdbhi dec_b_hi 0 15f
 Cwdblo dec_b_lo 0 15f
 Cwdhb dec_hi_b 0 5f
 Cwdlb dec_lo_b 0 5f
+
+* Start the held latches in one state, because the operating point otherwise
+* hunts between their two states and failed at ss_cold
+.nodeset v(dec_hi)=0 v(dec_hi_b)={vdd} v(dec_lo)=0 v(dec_lo_b)={vdd}
+.nodeset v(xsel.qa_hi)=0 v(xsel.qa_hi_b)={vdd} v(xsel.qa_lo)=0 v(xsel.qa_lo_b)={vdd}
 
 .tran 20p 440n
 

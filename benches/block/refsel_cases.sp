@@ -23,12 +23,12 @@ Rhold hld_in hold 200
 Xdut dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vdd 0 refsel
 
 * Load the selects with switch drivers, 10 fF of gate and 15 fF of wire
-Cwa_rp a_rp 0 25f
-Cwa_rc a_rc 0 25f
-Cwa_rn a_rn 0 25f
-Cwb_rp b_rp 0 25f
-Cwb_rc b_rc 0 25f
-Cwb_rn b_rn 0 25f
+Cwa_rp a_rp 0 45f
+Cwa_rc a_rc 0 45f
+Cwa_rn a_rn 0 45f
+Cwb_rp b_rp 0 45f
+Cwb_rc b_rc 0 45f
+Cwb_rn b_rn 0 45f
 
 * Load the latch outputs with 15 fF of wire and logic
 Cwdec_a_hi dec_a_hi 0 15f
