@@ -1,7 +1,34 @@
 Attempts at open items
 ======================
 
-Each open item that attempts have not closed is recorded here, an entry an attempt, with what was run and what it gave. The items are the rows of signoff/pending.
+Each open item that attempts have not closed is recorded here, an entry an attempt, with what was run and what it gave. The items are the rows of signoff/pending. Budgets are counted in Newton iterations from ngspice's ``rusage``, which repeat exactly from run to run.
+
+budget-converter: iterations a half-phase of the converter
+----------------------------------------------------------
+
+The aim is at most 1,100 Newton iterations a half-phase on average for the converter deck at tt. Each attempt was measured on the converter deck cut to 0.8 us, counting from 0.3 us to 0.8 us (ten half-phases), every design with its own cells on the same deck. The unchanged circuit, with the narrowed top-plate switches already in place, took 2,113 iterations and 396 accepted points a half-phase; the circuit of commit a3dcee4 took 2,132 and 399.
+
+Attempt 1: RC delays
+   The chain of six long-channel inverter stages loaded by MOS capacitors was replaced by kit rppd resistors into cap_cmim capacitors, each ramp read by one inverter. 1,966 iterations a half-phase (8 % fewer). The events still came one after another: about 11 gate levels in the phase edges, a 2 ns non-overlap gap, and a second slow edge about 1.3 ns later where the lock ramp crossed its threshold.
+
+Attempt 2: fewer gate levels
+   The early phase became the output of the NOR that waits for the other phase, the main phase two inverters after it, the set controls one gate each from the inverted main phases, and the summing-switch drivers in sccore one stage. The lock's second edge was masked. 1,733 iterations a half-phase (18 % fewer). A small deck showed that every separate edge or exponential tail costs about 15 to 25 time points whatever its speed.
+
+Attempt 3: shorter event groups
+   The comparator reset was shortened to 1.7 ns, the logic clock moved to 4 ns after the edge, the non-overlap cut to about 1.2 ns, the lock ramp emptied at once by an NMOS on the early phase, and the reference selects made a NOR of two with one-stage drivers in sccore. 1,655 to 1,697 iterations a half-phase over its variants; the design kept gives 1,664 (21 % fewer). The phase cascade is still about 12 events in sequence over 2 ns, and the clock-edge and decision groups stay near 30 points each.
+
+Best figure: 1,698 iterations a half-phase for the whole converter deck at tt (294,615 iterations over 173.5 half-phases, ``signoff sim signoff/nerpipe.toml converter --corner tt``, schematic), with every timing limit met at the four corners (benches/block/clockgen_timing.sp) and code_error_lsb 0.492 LSB. The stage alone, driven from sources with the clock generator's timing and both comparators attached (the matching bench), already costs about 1,250 iterations a half-phase, so 1,100 needs the edges of the stage switches themselves to coincide, not only a shorter clock cascade.
+
+budget-matching: iterations a matching sample
+---------------------------------------------
+
+The aim is at most 12,000 Newton iterations a mismatch sample. The stage bench with known digits takes twelve half-phases after an operating point, about 15,800 iterations a sample, because set A needs four amplifications with every digit and each residue chain must restart from a hold before offsets that double at every amplification leave +-0.4 V.
+
+Attempt 1: set controls on the phase edges
+   The set controls and DAC selects were moved onto the main phase edges, without the 0.2 ns lag of the clock generator's gates. A nominal run took 13,913 iterations against 15,765, but set B's fit residual grew to 0.389 mV in its two phases with digit +1, which run while set A samples the pixel. Dropped.
+
+Attempt 2: truncation tolerance
+   ``trtol=14`` brought a nominal sample to 12,863 iterations and moved the figures by at most 0.003 % and 0.005 mV. It stays out, because the same setting put 0.19 mV a step on the converter's residues, and 12,863 still misses the aim.
 
 ci-time: converter bench time
 -----------------------------

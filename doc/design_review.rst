@@ -53,3 +53,29 @@ A second reading of the plan and the specification, with nothing simulated, gave
      - serious
      - clockgen gives comp_hi ``comp_last`` = ``last`` AND ph1. ph1 of HP9 rises about 12 ns after the edge, when d7 is held in the SR latch, and falls about 10 ns after the HP10 edge, after b8 is decided at 0.
      - Bench ``last_threshold`` (row ``last_threshold`` of the project's own configuration): d7 at +60 mV and +140 mV, b8 at +20 mV and -20 mV, at every corner.
+
+Review of the first circuit
+---------------------------
+
+The first circuit that converted at every corner (commit a3dcee4) was read as a designer reads netlists, and its simulation cost was measured. The cases below were fixed in the circuit or the benches, or stay open in signoff/pending with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 30 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The matching bench fitted gain, DAC gain and offset of each set from one conversion of the whole converter, four equations for set A's three unknowns and no residual check. Samples 16 and 18 gave no figure because their digits came out too alike, and a 0.1 mV read error moved set A's gain by 0.07 %, a third of the 0.2 % limit.
+     - serious
+     - The matching bench runs the stage alone (opamp and sccore as transistors, both comparators attached), with every control driven from the bench at the clock generator's timing and a known digit in every amplification: nine amplifications covering every digit on both sets, with large and small residues. Both sets and the carry of the reference switches are fitted together, every residual is printed, and a sample whose fit misses by more than 0.1 mV fails and is never dropped.
+     - Rows ``ab_offset`` and ``ab_gain`` over all 30 samples. ``tests/test_matching.py``, in which two cases stay as listed misses: a lone error on a phase of high leverage is mostly fitted away.
+   * - CI took 94 minutes on 8 cores and would not finish inside 120 minutes on two. The whole run took about 4 million Newton iterations, and the converter deck about 2,200 a half-phase, because 94 % of its time points lie within 15 ns of a clock edge, where about 50 switching events follow one another.
+     - serious
+     - The clock generator takes its delays from rppd resistors into cap_cmim capacitors and drives the phases, set controls and selects through fewer gate levels (1,698 iterations a half-phase at tt). The over-range pairs have a bench of their own, the start-up deck ends at 1.2 us, and the matching bench runs the stage alone.
+     - ``.ci/run`` prints every run's Newton iterations and time points, their total and the wall time of ``make check``, and fails on a count over its limit unless signoff/pending lists it (``nerpipe/budget.py``, ``tests/test_budget.py``).
+   * - At ss_cold the settled stage departed from the three-parameter residue model by up to 0.66 mV in the phases with digit 0, with the sign of the input, and the fitted gains came out 2.003 to 2.004. The settling figure of 0.79 mV at ss_cold was mostly this residual.
+     - serious
+     - The channel charge of the 10 um top-plate switch split at turn-off through the output switch, whose resistance follows the signal at ss_cold. The top-plate switch is 1.8 um and the output-switch PMOS twice its NMOS. A carry of 0.02 to 0.19 mV per digit of the phase before, from the reference switches, scales the reference alike for every digit and is fitted as a fourth term. Every fit prints its largest residual and fails the run above 0.1 mV.
+     - Settling bench at every corner (row ``residue_settling``), ``tests/test_settling.py``.

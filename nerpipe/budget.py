@@ -1,4 +1,8 @@
-"""Simulation budget of a signoff run, counted in Newton iterations."""
+"""Simulation budget of a signoff run, counted in Newton iterations.
+
+Counts repeat exactly from run to run, so they gate. The wall time of make check
+does not repeat, so it is printed against its limit and gates nothing.
+"""
 
 import argparse
 import dataclasses
@@ -9,8 +13,10 @@ import sys
 TOTAL_LIMIT = 2_000_000
 RUN_LIMIT = 250_000
 HALF_PHASE_LIMIT = 1_100
+SAMPLE_LIMIT = 12_000
 WALL_LIMIT_S = 40 * 60
 CONVERTER_RUN = "converter/tt"
+SAMPLE_RUNS = "matching/"
 
 COUNT = re.compile(r"^(Total iterations|Transient timepoints|Accepted timepoints) = (\S+)\s*$")
 HALF_PHASES = re.compile(r"^half_phases = (\S+)\s*$")
@@ -80,7 +86,7 @@ def pending_keys(path):
     return keys
 
 
-def judge(found, wall_s=None):
+def judge(found):
     """Each limit as (key, text, met)."""
     total = sum(run.iterations for run in found)
     worst = max(found, key=lambda run: run.iterations)
@@ -98,10 +104,18 @@ def judge(found, wall_s=None):
         verdicts.append(("budget-converter",
                          f"converter at tt {per:.0f} iterations a half-phase, limit {HALF_PHASE_LIMIT}",
                          per <= HALF_PHASE_LIMIT))
-    if wall_s is not None:
-        verdicts.append(("ci-time", f"make check {wall_s / 60:.1f} minutes, limit {WALL_LIMIT_S // 60}",
-                         wall_s <= WALL_LIMIT_S))
+    samples = [run for run in found if run.name.startswith(SAMPLE_RUNS)]
+    if samples:
+        worst = max(samples, key=lambda run: run.iterations)
+        verdicts.append(("budget-matching",
+                         f"largest matching sample {worst.name} {worst.iterations} iterations, limit {SAMPLE_LIMIT}",
+                         worst.iterations <= SAMPLE_LIMIT))
     return verdicts
+
+
+def wall_report(wall_s):
+    met = "met" if wall_s <= WALL_LIMIT_S else "unmet"
+    return f"budget: ci-time: {met} (make check {wall_s / 60:.1f} minutes, limit {WALL_LIMIT_S // 60}); seconds do not repeat, so this gates nothing"
 
 
 def main(argv=None):
@@ -112,7 +126,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         found = runs(args.folder)
-        verdicts = judge(found, args.wall)
+        verdicts = judge(found)
         keys = pending_keys(args.pending) if args.pending else set()
     except (BudgetError, OSError) as error:
         print(f"budget: error: {error}", file=sys.stderr)
@@ -137,6 +151,8 @@ def main(argv=None):
         else:
             print(f"budget: {key}: unmet ({text})")
             failed += 1
+    if args.wall is not None:
+        print(wall_report(args.wall))
     return 1 if failed else 0
 
 

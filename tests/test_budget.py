@@ -72,12 +72,22 @@ def test_pending_row_of_a_met_limit_fails(tmp_path, capsys):
     assert "must leave signoff/pending" in text
 
 
-def test_wall_time(tmp_path, capsys):
+def test_wall_time_is_printed_and_gates_nothing(tmp_path, capsys):
     write_run(tmp_path, "startup/tt", 40_000)
-    assert figures(tmp_path, capsys, "--wall", "2100")[0] == 0
+    status, text = figures(tmp_path, capsys, "--wall", "2100")
+    assert status == 0 and "ci-time: met (make check 35.0 minutes" in text
     status, text = figures(tmp_path, capsys, "--wall", "4800")
+    assert status == 0 and "ci-time: unmet (make check 80.0 minutes" in text
+
+
+@pytest.mark.parametrize("order", [(15_800, 9_000), (9_000, 15_800)])
+def test_largest_matching_sample_in_either_order(tmp_path, capsys, order):
+    write_run(tmp_path, "matching/tt_sample_1", order[0])
+    write_run(tmp_path, "matching/tt_sample_2", order[1])
+    status, text = figures(tmp_path, capsys)
     assert status == 1
-    assert "make check 80.0 minutes" in text
+    worst = "tt_sample_1" if order[0] > order[1] else "tt_sample_2"
+    assert f"largest matching sample matching/{worst} 15800 iterations, limit 12000" in text
 
 
 def test_run_without_counts_fails(tmp_path, capsys):
