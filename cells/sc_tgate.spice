@@ -18,7 +18,7 @@ XMP a onb b vdd sg13_lv_pmos w=1u l=0.3u ng=1 $ small, keeps the summing node li
 
 * Switch a bottom plate to the output, 1.0 kOhm worst over 0.35 to 0.85 V at ss_cold
 .subckt sc_tg_out a b on onb vdd vss
-XMN a on b vss sg13_lv_nmos w=10u l=0.25u ng=4 $ wide, each bottom carries 56 fF of switches
+XMN a on b vss sg13_lv_nmos w=10u l=0.25u ng=4 $ wide, each bottom node carries the junctions of five switches
 XMP a onb b vdd sg13_lv_pmos w=20u l=0.25u ng=8 $ twice XMN, so the resistance is flat around vcm
 .ends sc_tg_out
 

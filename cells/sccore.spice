@@ -6,7 +6,7 @@
 .subckt sccore vinp vinn sump sumn outp outn vrefp vrefn vcm ph1 ph2 ph1e ph2e a_smp a_cso a_cfo a_rp a_rc a_rn b_cso b_cfo b_clr b_rp b_rc b_rn vdd vss
 
 * Buffer every control into both gate phases
-XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ 70 fF of top-plate switch gates a phase
+XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ two top-plate switches a side, a size kept from 10 um switches for a sharp early edge
 XD_PH2E ph2e ph2e_buf ph2e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ same as ph1e, for equal A and B edges
 XD_PH1 ph1 ph1_buf ph1_bar vdd vss sc_driver1 wn=0.5u wp=1u $ one stage, so the summing switches open before the bottom plates
 XD_PH2 ph2 ph2_buf ph2_bar vdd vss sc_driver1 wn=0.5u wp=1u $ same as ph1

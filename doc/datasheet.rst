@@ -49,31 +49,47 @@ The bench clock has a 100 ns period, and each half is one half-phase (HP). Phase
 
 While ``rst_n`` is low the logic holds ``sample`` and ``clear`` asserted, so set B samples vcm and amplifies zero in every period and no residue can grow before the first conversion. The first conversion starts at the first rising clock edge after ``rst_n`` rises, and its code is valid for one clock period at the start of the next conversion.
 
-Clock generator timing after each clock edge:
+Clock generator timing after each clock edge, with the spread over the four corners from benches/block/clockgen_timing.sp (schematic):
 
 .. list-table::
    :header-rows: 1
 
    * - Event
-     - Nominal
+     - tt
+     - Over corners
      - Limit
-   * - comparator reset pulse
-     - 0 to 3 ns
-     - at least 1 ns wide
-   * - decision latched
-     - 4.5 ns
-     - at least 4 ns before the early phase edge
-   * - logic clock edge (``clk_logic``)
-     - 6.5 ns
-     - at least 1 ns after the decision, 2 ns before the early edge
+   * - comparator reset pulse width
+     - 1.70 ns
+     - 1.35 to 2.32 ns
+     - at least 1 ns
+   * - decision latched to early phase edge
+     - 6.89 ns
+     - 5.82 to 8.23 ns
+     - at least 4 ns
+   * - decision latched to logic clock edge (``clk_logic``)
+     - 1.57 ns
+     - 1.31 to 1.85 ns
+     - after the decision
+   * - logic clock edge to early phase edge
+     - 5.30 ns
+     - 4.50 to 6.55 ns
+     - before the early edge
    * - early phase edge (top-plate switches open)
-     - 10 ns
+     - 9.5 to 10.0 ns
+     - 7.8 to 12.6 ns
      - 6 to 15 ns
-   * - main phase edge, then the other phase
-     - 10.5 ns, 12 ns
-     - non-overlap at least 0.8 ns
+   * - early to main phase edge
+     - 0.27 ns
+     - 0.20 to 0.39 ns
+     - main after early
+   * - non-overlap of the phases
+     - 1.24 ns
+     - 0.93 to 1.73 ns
+     - at least 0.8 ns
 
-The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle. comp_hi's reference pair follows ``last`` only inside ph1, from about 12 ns after the edge that starts HP9 until about 10 ns after the next edge, so d7 keeps its +Vref/4 threshold and b8 is decided at 0.
+Each delay is a kit rppd resistor into a cap_cmim capacitor, read by one inverter, because poly resistors and MIM capacitors spread less over corners than gate delays. The early phase is the NOR that waits for the other phase to end, the main phase follows it through two inverters, and every set control is one gate from the inverted main phases. The summing-node switches and the reference selects are driven in one stage in sccore and the bottom-plate switches in two, so the top plates open first.
+
+The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle. comp_hi's reference pair follows ``last`` only inside ph1, from 9 to 15 ns after the edge that starts HP9 until 8 to 13 ns after the next edge, so d7 keeps its +Vref/4 threshold and b8 is decided at 0.
 
 Ports
 -----
@@ -123,7 +139,7 @@ Blocks
    * - refsel
      - a decision latch for each set and the reference selection gates
    * - clockgen
-     - delay line of long-channel inverters with MOS capacitors, NOR-gate non-overlap, reset pulse, set controls and ``comp_last``
+     - RC delays of rppd and cap_cmim each read by one inverter, NOR-gate non-overlap with an RC lock, reset pulse, set controls and ``comp_last``
    * - logic (rtl/)
      - sequencer and correction, cosimulated in ngspice through d_cosim and Verilator
 
@@ -153,14 +169,8 @@ The figures measured against the specification, with the run that made each, are
    * - comparator offset sigma, six samples
      - 9.7 mV (upper), 6.7 mV (lower), 2.5 mV (last)
      - benches/block/comparator_threshold.sp
-   * - early phase edge after the clock edge, tt / ss_hot
-     - 10.1 / 14.1 ns
-     - benches/block/clockgen_timing.sp
-   * - non-overlap, worst over corners
-     - 1.24 ns (ff, -20 C)
-     - benches/block/clockgen_timing.sp
    * - top-plate parasitic of each set
-     - 41.0 fF, equal on A and B
+     - 41.0 fF, equal on A and B, before the top-plate switch was narrowed (not rerun)
      - benches/block/sccore_switches.sp
 
-The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of run C of the README (schematic) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns. No area is reported until the stage is drawn.
+The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of the earlier converter-level matching run (schematic, before the top-plate switch was narrowed) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns; the stage bench with known digits has not been read for it yet. No area is reported until the stage is drawn.

@@ -135,6 +135,12 @@ Matching fit without enough distinct digits
 comp_hi's threshold moved before d7
    With ``last`` on comp_hi's reference switches, a ``last`` that rises on the HP9 clock edge moves the threshold while d7 is decided, and d7 came out 1 for a residue of +60 mV (bench ``last_threshold`` on a copy, tt). clockgen now gives comp_hi ``last`` AND ph1, which rises about 12 ns after the edge.
 
+Operating point of the RC clock generator at ss_cold
+   With a NAND in the lock path of the RC clock generator, last_threshold and the clockgen timing bench stopped at ss_cold with "timestep too small". The DC solution was unstable: plain Newton failed, gmin stepping converged only sometimes, and a 4 % change of one resistor decided between pass and fail. The lock is a plain inverter now, which fixed last_threshold, and the timing bench sets the comparator and refsel latches with .nodeset lines.
+
+Events in sequence after the RC delays
+   Replacing the MOS-loaded delay chain with rppd and cap_cmim ramps saved only 8 % of the converter's Newton iterations, because the switching events still followed one another: about 11 gate levels in the phase edges, a 2 ns non-overlap and a second slow edge where the lock ramp crossed its threshold. Fewer gate levels, a lock ramp emptied at once by an NMOS on the early phase and one-stage drivers for the summing switches and selects brought the saving to 21 % (doc/attempts.rst).
+
 Matching bench
 --------------
 
