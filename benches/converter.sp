@@ -63,7 +63,8 @@ while marks < 8
     resume
   end
   delete all
-  echo "progress: $&marks us of 8.7 us simulated"
+  let reached = time[length(time)-1] * 1e6
+  echo "progress: $&reached us of 8.7 us simulated"
 end
 resume
 

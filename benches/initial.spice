@@ -8,8 +8,9 @@
 + v(xdut.xstage.xop.x1p)=0.69 v(xdut.xstage.xop.x1n)=0.69
 + v(outp)=0.6 v(outn)=0.6 v(xdut.xstage.sump)=0.6 v(xdut.xstage.sumn)=0.6
 
-* Converge each point to 1e-4 and give back the truncation tolerance that XSPICE
-* takes away. With reltol 1e-3 the loosely converged charges made the truncation
-* estimate collapse, and runs stopped with "timestep too small".
+* Converge each point to 1e-4 and give back part of the truncation tolerance that
+* XSPICE takes away. With reltol 1e-3 the loosely converged charges made the
+* truncation estimate collapse, and with the RC clock generator xtrtol 7 still
+* stopped the converter at ss_cold when a comparator began to evaluate.
 * Give every node a 1 TOhm path, so that a capacitor node cut off by its switches stays defined.
-.option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+.option method=gear reltol=1e-4 xtrtol=3 rshunt=1e12

@@ -37,7 +37,7 @@ vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 * Converge each point to 1e-4 and give back the truncation tolerance that XSPICE
 * takes away. With reltol 1e-3 the loosely converged charges made the truncation
 * estimate collapse, and runs stopped with "timestep too small".
-.option method=gear reltol=1e-4 xtrtol=7 rshunt=1e12
+.option method=gear reltol=1e-4 xtrtol=3 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
 .tran 2n 1.2u uic
 
@@ -63,6 +63,13 @@ if outside > 0
   let settle_us = (outside + 50n - 100n) * 1e6
 end
 if outside > 0.97u
+  let settle_us = 1e3
+end
+
+* Fail the row when the run stopped short, because every reading past the stop fails
+let reached = time[length(time)-1]
+if reached < 1.19u
+  echo "startup: the run stopped at $&reached s"
   let settle_us = 1e3
 end
 meas tran final_error find cm_error at=1.174u

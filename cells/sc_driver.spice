@@ -8,9 +8,8 @@ XMN2 on onb vss vss sg13_lv_nmos w={wn2} l=0.13u ng=1 $ sized per instance for t
 XMP2 on onb vdd vdd sg13_lv_pmos w={wp2} l=0.13u ng=1 $ twice XMN2 in every use, equal edges
 .ends sc_driver
 
-* Make the low gate phase only, where the control may drive the NMOS gates itself
-.subckt sc_driver1 in on onb vdd vss wn=0.5u wp=1u
-XRon in on vss rsil w=2u l=0.5u $ short poly link from the control to the NMOS gates, about 2 Ohm
+* Make the low gate phase only, where the control drives the NMOS gates itself
+.subckt sc_driver1 in onb vdd vss wn=0.5u wp=1u
 XMN onb in vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 $ sized per instance for the onb load
 XMP onb in vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 $ twice XMN, equal edges
 .ends sc_driver1

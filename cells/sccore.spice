@@ -8,20 +8,20 @@
 * Buffer every control into both gate phases
 XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ two top-plate switches a side, a size kept from 10 um switches for a sharp early edge
 XD_PH2E ph2e ph2e_buf ph2e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ same as ph1e, for equal A and B edges
-XD_PH1 ph1 ph1_buf ph1_bar vdd vss sc_driver1 wn=0.5u wp=1u $ one stage, so the summing switches open before the bottom plates
-XD_PH2 ph2 ph2_buf ph2_bar vdd vss sc_driver1 wn=0.5u wp=1u $ same as ph1
+XD_PH1 ph1 ph1_bar vdd vss sc_driver1 wn=0.5u wp=1u $ one stage, so the summing switches open before the bottom plates
+XD_PH2 ph2 ph2_bar vdd vss sc_driver1 wn=0.5u wp=1u $ same as ph1
 XD_A_SMP a_smp a_smp_buf a_smp_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two bootstrap circuits, 10 fF
 XD_A_CSO a_cso a_cso_buf a_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two output switches, 60 fF a phase
 XD_A_CFO a_cfo a_cfo_buf a_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
-XD_A_RP a_rp a_rp_buf a_rp_bar vdd vss sc_driver1 wn=1u wp=2u $ two reference switches, NMOS gates driven by the select itself
-XD_A_RC a_rc a_rc_buf a_rc_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
-XD_A_RN a_rn a_rn_buf a_rn_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_A_RP a_rp a_rp_bar vdd vss sc_driver1 wn=1u wp=2u $ two reference switches, NMOS gates driven by the select itself
+XD_A_RC a_rc a_rc_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_A_RN a_rn a_rn_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
 XD_B_CSO b_cso b_cso_buf b_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
 XD_B_CFO b_cfo b_cfo_buf b_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO
 XD_B_CLR b_clr b_clr_buf b_clr_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ four reference switches
-XD_B_RP b_rp b_rp_buf b_rp_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
-XD_B_RC b_rc b_rc_buf b_rc_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
-XD_B_RN b_rn b_rn_buf b_rn_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_B_RP b_rp b_rp_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_B_RC b_rc b_rc_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
+XD_B_RN b_rn b_rn_bar vdd vss sc_driver1 wn=1u wp=2u $ as XD_A_RP
 
 * Draw set A units for a 4x4 common centroid with set B
 * Two 6x6 um units a capacitor give 0.12 % sigma for the A/B gain difference and 0.19 mV of kT/C.
@@ -37,8 +37,8 @@ XCA_FN2 ta_n fa_n cap_cmim w=6u l=6u $ as XCA_FP1
 * Switch set A top plates to vcm while sampling, to the summing nodes while amplifying
 XTA_VP ta_p vcm ph1e_buf ph1e_bar vdd vss sc_tg_top
 XTA_VN ta_n vcm ph1e_buf ph1e_bar vdd vss sc_tg_top
-XTA_SP ta_p sump ph2_buf ph2_bar vdd vss sc_tg_sum
-XTA_SN ta_n sumn ph2_buf ph2_bar vdd vss sc_tg_sum
+XTA_SP ta_p sump ph2 ph2_bar vdd vss sc_tg_sum
+XTA_SN ta_n sumn ph2 ph2_bar vdd vss sc_tg_sum
 
 * Connect set A bottom plates to the outputs
 XBA_OSP sa_p outp a_cso_buf a_cso_bar vdd vss sc_tg_out
@@ -47,12 +47,12 @@ XBA_OFP fa_p outp a_cfo_buf a_cfo_bar vdd vss sc_tg_out
 XBA_OFN fa_n outn a_cfo_buf a_cfo_bar vdd vss sc_tg_out
 
 * Connect set A sampling-capacitor bottoms to the references
-XBA_RPP sa_p vrefp a_rp_buf a_rp_bar vdd vss sc_tg_ref
-XBA_RPN sa_n vrefn a_rp_buf a_rp_bar vdd vss sc_tg_ref
-XBA_RCP sa_p vcm a_rc_buf a_rc_bar vdd vss sc_tg_ref
-XBA_RCN sa_n vcm a_rc_buf a_rc_bar vdd vss sc_tg_ref
-XBA_RNP sa_p vrefn a_rn_buf a_rn_bar vdd vss sc_tg_ref
-XBA_RNN sa_n vrefp a_rn_buf a_rn_bar vdd vss sc_tg_ref
+XBA_RPP sa_p vrefp a_rp a_rp_bar vdd vss sc_tg_ref
+XBA_RPN sa_n vrefn a_rp a_rp_bar vdd vss sc_tg_ref
+XBA_RCP sa_p vcm a_rc a_rc_bar vdd vss sc_tg_ref
+XBA_RCN sa_n vcm a_rc a_rc_bar vdd vss sc_tg_ref
+XBA_RNP sa_p vrefn a_rn a_rn_bar vdd vss sc_tg_ref
+XBA_RNN sa_n vrefp a_rn a_rn_bar vdd vss sc_tg_ref
 
 * Sample the pixel onto set A
 XBOOT_P vinp sa_p fa_p a_smp_buf a_smp_bar vdd vss sc_bootswitch
@@ -71,8 +71,8 @@ XCB_FN2 tb_n fb_n cap_cmim w=6u l=6u $ matches XCA_FP1
 * Switch set B top plates the same way, with identical switches so A and B match
 XTB_VP tb_p vcm ph2e_buf ph2e_bar vdd vss sc_tg_top
 XTB_VN tb_n vcm ph2e_buf ph2e_bar vdd vss sc_tg_top
-XTB_SP tb_p sump ph1_buf ph1_bar vdd vss sc_tg_sum
-XTB_SN tb_n sumn ph1_buf ph1_bar vdd vss sc_tg_sum
+XTB_SP tb_p sump ph1 ph1_bar vdd vss sc_tg_sum
+XTB_SN tb_n sumn ph1 ph1_bar vdd vss sc_tg_sum
 
 * Connect set B bottom plates to the outputs
 XBB_OSP sb_p outp b_cso_buf b_cso_bar vdd vss sc_tg_out
@@ -81,12 +81,12 @@ XBB_OFP fb_p outp b_cfo_buf b_cfo_bar vdd vss sc_tg_out
 XBB_OFN fb_n outn b_cfo_buf b_cfo_bar vdd vss sc_tg_out
 
 * Connect set B sampling-capacitor bottoms to the references
-XBB_RPP sb_p vrefp b_rp_buf b_rp_bar vdd vss sc_tg_ref
-XBB_RPN sb_n vrefn b_rp_buf b_rp_bar vdd vss sc_tg_ref
-XBB_RCP sb_p vcm b_rc_buf b_rc_bar vdd vss sc_tg_ref
-XBB_RCN sb_n vcm b_rc_buf b_rc_bar vdd vss sc_tg_ref
-XBB_RNP sb_p vrefn b_rn_buf b_rn_bar vdd vss sc_tg_ref
-XBB_RNN sb_n vrefp b_rn_buf b_rn_bar vdd vss sc_tg_ref
+XBB_RPP sb_p vrefp b_rp b_rp_bar vdd vss sc_tg_ref
+XBB_RPN sb_n vrefn b_rp b_rp_bar vdd vss sc_tg_ref
+XBB_RCP sb_p vcm b_rc b_rc_bar vdd vss sc_tg_ref
+XBB_RCN sb_n vcm b_rc b_rc_bar vdd vss sc_tg_ref
+XBB_RNP sb_p vrefn b_rn b_rn_bar vdd vss sc_tg_ref
+XBB_RNN sb_n vrefp b_rn b_rn_bar vdd vss sc_tg_ref
 
 * Clear set B bottom plates to vcm
 XBB_CSP sb_p vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref

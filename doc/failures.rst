@@ -141,6 +141,9 @@ Operating point of the RC clock generator at ss_cold
 Events in sequence after the RC delays
    Replacing the MOS-loaded delay chain with rppd and cap_cmim ramps saved only 8 % of the converter's Newton iterations, because the switching events still followed one another: about 11 gate levels in the phase edges, a 2 ns non-overlap and a second slow edge where the lock ramp crossed its threshold. Fewer gate levels, a lock ramp emptied at once by an NMOS on the early phase and one-stage drivers for the summing switches and selects brought the saving to 21 % (doc/attempts.rst).
 
+Timestep too small with the RC clock generator
+   The first CI run of the RC clock generator stopped the converter at ss_cold 577 ns into the run and the start-up deck at tt during the supply ramp, each with "timestep too small", cause unrecorded, which is the truncation estimate. The one-stage drivers then joined each control to its NMOS gates through a 2 Ohm rsil link, a pole near 0.1 ps; without the link the start-up deck ran through, but the converter at ss_cold stopped at 77 ns, 2.2 ns after a clock edge, where a comparator begins to evaluate. The link is gone (the control drives the NMOS gates itself), and the decks give back only part of the truncation tolerance that XSPICE takes away (xtrtol 3 in place of 7). The first microsecond of the converter at ss_cold then ran through with 45,142 Newton iterations, against 59,579 with xtrtol 1 and 68,890 with reltol 1e-5. The start-up deck printed 0.024 us for the run that stopped, because every reading after the stop failed and left no reading outside 20 mV; it now fails when the run ends short.
+
 Matching bench
 --------------
 

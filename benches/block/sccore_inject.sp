@@ -56,7 +56,7 @@ Xdut vinp vinn sump sumn outp outn vrefp vrefn vcm ph1 ph2 ph1e ph2e a_smp a_cso
 
 .option method=gear reltol=1e-4
 .control
-save v(vdd) i(Vdd) v(xdut.sa_p) v(xdut.sa_n) v(xdut.fa_p) v(xdut.fa_n) v(ph1e) v(ph1) v(a_cso) v(xdut.ph1e_buf) v(xdut.ph1e_bar) v(xdut.ph1_buf) v(xdut.a_cso_buf) v(xdut.ta_p) v(xdut.ta_n) v(xdut.tb_p) v(xdut.tb_n)
+save v(vdd) i(Vdd) v(xdut.sa_p) v(xdut.sa_n) v(xdut.fa_p) v(xdut.fa_n) v(ph1e) v(ph1) v(a_cso) v(xdut.ph1e_buf) v(xdut.ph1e_bar) v(xdut.ph1_bar) v(xdut.a_cso_buf) v(xdut.ta_p) v(xdut.ta_n) v(xdut.tb_p) v(xdut.tb_n)
 tran 20p 1u
 
 * Measure how closely set A has tracked the 0.3 V pixel when its top plate opens
@@ -104,12 +104,12 @@ meas tran t_ph1e when v(ph1e)=half fall=4
 meas tran t_ph1e_buf when v(xdut.ph1e_buf)=half fall=4
 meas tran t_ph1e_bar when v(xdut.ph1e_bar)=half rise=4
 meas tran t_ph1 when v(ph1)=half fall=4
-meas tran t_ph1_buf when v(xdut.ph1_buf)=half fall=4
+meas tran t_ph1_bar when v(xdut.ph1_bar)=half rise=4
 meas tran t_cso when v(a_cso)=half fall=3
 meas tran t_cso_buf when v(xdut.a_cso_buf)=half fall=3
 let drv_top_ns = 1e9*(t_ph1e_buf - t_ph1e)
 let drv_top_skew_ns = 1e9*(t_ph1e_buf - t_ph1e_bar)
-let drv_sum_ns = 1e9*(t_ph1_buf - t_ph1)
+let drv_sum_ns = 1e9*(t_ph1_bar - t_ph1)
 let drv_out_ns = 1e9*(t_cso_buf - t_cso)
 print drv_top_ns drv_top_skew_ns drv_sum_ns drv_out_ns
 
