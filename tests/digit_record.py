@@ -2,6 +2,8 @@
 
 import numpy as np
 
+from synthetic import write
+
 NS = 1e-9
 VREF = 0.4
 HIGH = 1.2
@@ -89,13 +91,3 @@ def record(path, gains=(2.0, 2.0), dac=(1.0, 1.0), offsets=(0.0, 0.0), sequence=
     span("rst", edges[-1] + 0.3 * NS, total)
     write(path, time, columns, drop, garble)
 
-
-def write(path, time, columns, drop=(), garble=None):
-    """Write the columns as wrdata does, less those dropped, with one value garbled where asked."""
-    names = [name for name in columns if name not in drop]
-    table = np.column_stack([time] + [columns[name] for name in names])
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(["time", *names]), comments="")
-    if garble:
-        text = open(path).read().split("\n")
-        text[garble] = text[garble].replace("e", "x", 1)
-        open(path, "w").write("\n".join(text))
