@@ -21,7 +21,20 @@ vinn vinn_src 0 pwl(0 0.39
 + {t0+10*thalf} 0.39 {t0+10*thalf+20n} 0.795
 + {t0+20*thalf} 0.795 {t0+20*thalf+20n} 0.81
 + {t0+30*thalf} 0.81 {t0+30*thalf+20n} 0.405)
-.include initial.spice
+
+* Start the CMFB and the capacitor sets near their settled levels, as the other converter decks do
+.ic v(xdut.xstage.xop.cmfb)=0.33 v(xdut.xstage.xop.cmref)=0.33
++ v(xdut.xstage.xop.r1c)=0.33 v(xdut.xstage.xop.r2c)=0.33
++ v(xdut.xstage.xop.r1p)=0.6 v(xdut.xstage.xop.r1n)=0.6
++ v(xdut.xstage.xop.r2p)=0.6 v(xdut.xstage.xop.r2n)=0.6
++ v(xdut.xstage.xop.x1p)=0.69 v(xdut.xstage.xop.x1n)=0.69
++ v(outp)=0.6 v(outn)=0.6 v(xdut.xstage.sump)=0.6 v(xdut.xstage.sumn)=0.6
+
+* Converge each point to 1e-4 with a tighter truncation estimate than the other
+* converter decks (xtrtol 3), because at ss_cold this deck stopped with "timestep
+* too small" 2.3 ns after a clock edge, where a comparator begins to evaluate,
+* while the over-range pixel was tracked. A second .option line does not override.
+.option method=gear reltol=1e-4 xtrtol=2 rshunt=1e12
 .save v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 2n {tstart+45*thalf} uic

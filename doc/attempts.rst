@@ -17,7 +17,7 @@ Attempt 2: fewer gate levels
 Attempt 3: shorter event groups
    The comparator reset was shortened to 1.7 ns, the logic clock moved to 4 ns after the edge, the non-overlap cut to about 1.2 ns, the lock ramp emptied at once by an NMOS on the early phase, and the reference selects made a NOR of two with one-stage drivers in sccore. 1,655 to 1,697 iterations a half-phase over its variants; the design kept gives 1,664 (21 % fewer). The phase cascade is still about 12 events in sequence over 2 ns, and the clock-edge and decision groups stay near 30 points each.
 
-Best figure: 1,698 iterations a half-phase for the whole converter deck at tt (294,615 iterations over 173.5 half-phases, ``signoff sim signoff/nerpipe.toml converter --corner tt``, schematic), with every timing limit met at the four corners (benches/block/clockgen_timing.sp) and code_error_lsb 0.492 LSB. The stage alone, driven from sources with the clock generator's timing and both comparators attached (the matching bench), already costs about 1,250 iterations a half-phase, so 1,100 needs the edges of the stage switches themselves to coincide, not only a shorter clock cascade.
+Best figure: 1,698 iterations a half-phase for the whole converter deck at tt (294,615 iterations over 173.5 half-phases, ``signoff sim signoff/nerpipe.toml converter --corner tt``, schematic), with every timing limit met at the four corners (benches/block/clockgen_timing.sp) and code_error_lsb 0.492 LSB. The stage alone, driven from sources with the clock generator's timing and both comparators attached (the matching bench), already costs about 1,250 iterations a half-phase, so 1,100 needs the edges of the stage switches themselves to coincide, not only a shorter clock cascade. The first CI run of this design stopped the converter at ss_cold with "timestep too small" (doc/failures.rst), and with xtrtol 3 in place of 7 the converter deck took 2,162 iterations a half-phase at tt and 360,766 to 384,231 a corner in the clean-clone CI run on commit 80ab056.
 
 budget-matching: iterations a matching sample
 ---------------------------------------------
@@ -29,6 +29,22 @@ Attempt 1: set controls on the phase edges
 
 Attempt 2: truncation tolerance
    ``trtol=14`` brought a nominal sample to 12,863 iterations and moved the figures by at most 0.003 % and 0.005 mV. It stays out, because the same setting put 0.19 mV a step on the converter's residues, and 12,863 still misses the aim.
+
+ab_offset and ab_gain: a figure from every sample
+-------------------------------------------------
+
+The rows take the sigma over 30 fixed-seed mismatch samples at tt, so every sample must give a figure, and a sample whose fit misses one of its reads by more than 0.1 mV gives none.
+
+Attempt 1: one conversion of the whole converter
+   Gain, DAC gain and offset of each set were fitted from the amplifications of one conversion, four equations for set A's three unknowns. Samples 16 and 18 gave no figure because their digits came out too alike; the 28 others gave 0.60 mV and 0.100 % sigma (clean-clone CI run on commit f980199).
+
+Attempt 2: stage bench with known digits
+   The stage alone, with both comparators attached and every control driven from the bench, amplifies nine known digits covering every digit on both sets, and each set is fitted with three parameters. On the cells before the one-stage drivers went into sccore, all 30 samples fitted, with the largest residual at 0.099 mV, and gave 0.535 mV and 0.129 % sigma (``signoff sim signoff/nerpipe.toml matching --samples 30``). On the cells of commit b0f9344 the same fit missed one sample by 0.107 mV. At tt the residual sat in set B's two phases with digit +1, which follow digits of +1 and -1.
+
+Attempt 3: shared carry of the reference switches
+   The settling work showed a carry per digit of the amplification before, so both sets are fitted together with one carry term (0.085 mV at tt). The nominal residual fell from 0.076 to 0.031 mV, but on the cells of commit b0f9344 sample 19 still missed by 0.109 mV, in set B's phase with digit 0 after a hold, where its output offset of 8 mV puts set B's first output at 328 mV. The 29 samples that fitted gave 0.391 mV and 0.082 % sigma.
+
+In the clean-clone CI run on commit 80ab056, whose one-stage drivers no longer join the control to the NMOS gates through an rsil link, all 30 samples fitted with the largest residual at 0.076 mV and gave 0.376 mV and 0.104 % sigma, so both rows are met. The margin to the 0.1 mV residual limit is small: on the cells of commit b0f9344 one sample missed it by 0.009 mV.
 
 ci-time: converter bench time
 -----------------------------

@@ -144,6 +144,9 @@ Events in sequence after the RC delays
 Timestep too small with the RC clock generator
    The first CI run of the RC clock generator stopped the converter at ss_cold 577 ns into the run and the start-up deck at tt during the supply ramp, each with "timestep too small", cause unrecorded, which is the truncation estimate. The one-stage drivers then joined each control to its NMOS gates through a 2 Ohm rsil link, a pole near 0.1 ps; without the link the start-up deck ran through, but the converter at ss_cold stopped at 77 ns, 2.2 ns after a clock edge, where a comparator begins to evaluate. The link is gone (the control drives the NMOS gates itself), and the decks give back only part of the truncation tolerance that XSPICE takes away (xtrtol 3 in place of 7). The first microsecond of the converter at ss_cold then ran through with 45,142 Newton iterations, against 59,579 with xtrtol 1 and 68,890 with reltol 1e-5. The start-up deck printed 0.024 us for the run that stopped, because every reading after the stop failed and left no reading outside 20 mV; it now fails when the run ends short.
 
+Over-range deck stopped at ss_cold
+   With xtrtol 3 the over-range deck stopped at ss_cold 227 ns into the run, 2.3 ns after a falling clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, while the converter deck with the same cells and settings ran through the same instant. The two decks differ only in the held pixel, here +0.42 V from the start. The first 0.6 us ran through with xtrtol 2 (32,170 Newton iterations), xtrtol 1 (38,179) and reltol 1e-5 (54,179). The over-range deck now sets xtrtol 2.
+
 Matching bench
 --------------
 

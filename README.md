@@ -29,31 +29,49 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 ## Results
 
-All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. The runs are named below the table.
+All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 80ab056. Its over-range deck stopped at ss_cold with "timestep too small" (doc/failures.rst), so that run ended SIGNOFF FAIL. Run B is `signoff sim signoff/nerpipe.toml overrange --corner tt,ss_cold,ss_hot,ff_hot` after the over-range deck was given its own truncation tolerance; it was still running when these figures were written.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Residue own settling error | at most 1.5 mV | 0.247 | 0.788 | 0.476 | 0.278 | A |
-| Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.4 | 79.0 | 74.9 | 74.3 | B |
-| Phase margin, hold and amplify | at least 60 deg | 71.0 | 79.6 | 75.0 | 64.3 | B |
-| CMFB phase margin | at least 45 deg | 80.0 | 80.4 | 77.9 | 76.5 | B |
-| Start-up of the output common mode | at most 2 us | 0.274 | 0.324 | 0.274 | 0.224 | A |
-| Set A/B offset difference, sigma, input-referred | at most 1.0 mV | 0.60 (28 of 30 samples) | | | | D |
-| Set A/B gain difference, sigma | at most 0.2 % | 0.100 (28 of 30 samples) | | | | D |
-| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.636 | 0.66 | 0.788 | 0.492 | A |
-| Code right after an over-range input (own row) | at most 1 LSB | 0.7 | 0.3 | 0.3 | 0.3 | A |
-| comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | B |
-| Power of the analog supply | at most 0.8 mW | 0.289 | | | | A |
+| Residue own settling error | at most 1.5 mV | 0.089 | 0.027 | 0.050 | 0.181 | A |
+| Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.4 | 79.0 | 74.9 | 74.3 | A |
+| Phase margin, hold and amplify | at least 60 deg | 71.0 | 79.6 | 75.0 | 64.3 | A |
+| CMFB phase margin | at least 45 deg | 80.0 | 80.4 | 77.9 | 76.5 | A |
+| Start-up of the output common mode | at most 2 us | 0.224 | 0.324 | 0.224 | 0.174 | A |
+| Set A/B offset difference, sigma of 30 samples, input-referred | at most 1.0 mV | 0.376 | | | | A |
+| Set A/B gain difference, sigma of 30 samples | at most 0.2 % | 0.104 | | | | A |
+| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.492 | 0.492 | 0.492 | 0.548 | A |
+| Code right after an over-range input (own row) | at most 1 LSB | 0.3 | stopped (run A), run B pending | 0.3 | 0.3 | A |
+| comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | A |
+| Power of the analog supply | at most 0.8 mW | 0.318 | | | | A |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
 
-Run A is `signoff sim signoff/nerpipe.toml converter --corner tt,ss_cold,ss_hot,ff_hot -j 4`, and the same for `startup` and `settling`, on commit 7f04b10. Run B is `signoff sim signoff/nerpipe.toml opamp_gain stability last_threshold --corner tt,ss_cold,ss_hot,ff_hot` on the same circuits. Run C is `signoff sim signoff/nerpipe.toml matching --samples 30 -j 3` on commit 879e94e, whose decks still converged to reltol 1e-3: 27 samples gave figures, two could not be fitted from their one conversion and one stopped with "timestep too small". Run D is the clean-clone CI run (`bash .ci/run`) on commit f980199, where samples 16 and 18 again could not be fitted and the 28 others gave the figures in the table (sample standard deviation, read from each sample's post.log). The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
+The matching rows are met from all 30 samples, with the largest fit residual at 0.076 mV against the bench's limit of 0.1 mV; the stretch row of 0.5 mV for the offset difference is met too. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
+
+### Simulation budget
+
+Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat exactly from run to run, while seconds do not. `.ci/run` prints every run's iterations and accepted time points, their total and the wall time of `make check`, and fails on a count over its limit unless signoff/pending lists that limit. Run A on 8 cores:
+
+| Bench | Runs | Newton iterations | Limit |
+|---|---|---|---|
+| converter | 4 | 1,486,848 (360,766 to 384,231 a run) | 250,000 a run, 1,100 a half-phase at tt |
+| matching | 30 | 473,128 (15,486 to 18,068 a sample) | 12,000 a sample |
+| settling | 4 | 339,064 | |
+| overrange | 4 | 348,986 (the ss_cold run stopped at 227 ns) | |
+| startup | 4 | 176,983 | |
+| opamp_gain | 4 | 84,482 | |
+| last_threshold | 4 | 61,088 | |
+| stability | 4 | 5,384 | |
+| whole run | 58 | 2,975,963 | 2,000,000 |
+
+The converter took 2,162 iterations a half-phase at tt, and `make check` took 66.6 minutes against 40. These limits stay open in signoff/pending; the three attempts at the converter's count are in doc/attempts.rst.
 
 ## Getting started
 
 You need the tools listed below on the machine. Two commands do all the set-up (a Python environment under build/ and the cosimulation library of the logic):
 
 ```
-make sim      # the whole converter at typical: input, code, ideal code and error of each conversion
+make sim      # the whole converter at typical, with its progress: input, code, ideal code, error and Newton iterations
 make check    # the tests, then signoff run on every configuration in signoff/, then the pending list
 ```
 
