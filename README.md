@@ -29,7 +29,7 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 ## Results
 
-All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 80ab056. Its over-range deck stopped at ss_cold with "timestep too small" (doc/failures.rst), so that run ended SIGNOFF FAIL. Run B is `signoff sim signoff/nerpipe.toml overrange --corner tt,ss_cold,ss_hot,ff_hot` after the over-range deck was given its own truncation tolerance; it was still running when these figures were written.
+All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 80ab056. Its over-range deck stopped at ss_cold with "timestep too small" (doc/failures.rst), so that run ended SIGNOFF FAIL. Run B is `signoff sim signoff/nerpipe.toml overrange --corner tt,ss_cold,ss_hot,ff_hot` after the over-range deck was given its own truncation tolerance on commit 1ec7b22.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
@@ -41,7 +41,7 @@ All figures come from the schematic (transistors with the kit's junction areas a
 | Set A/B offset difference, sigma of 30 samples, input-referred | at most 1.0 mV | 0.376 | | | | A |
 | Set A/B gain difference, sigma of 30 samples | at most 0.2 % | 0.104 | | | | A |
 | Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.492 | 0.492 | 0.492 | 0.548 | A |
-| Code right after an over-range input (own row) | at most 1 LSB | 0.3 | stopped (run A), run B pending | 0.3 | 0.3 | A |
+| Code right after an over-range input (own row) | at most 1 LSB | 0.3 | 0.3 | 0.3 | 0.3 | B |
 | comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | A |
 | Power of the analog supply | at most 0.8 mW | 0.318 | | | | A |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
@@ -57,7 +57,7 @@ Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat
 | converter | 4 | 1,486,848 (360,766 to 384,231 a run) | 250,000 a run, 1,100 a half-phase at tt |
 | matching | 30 | 473,128 (15,486 to 18,068 a sample) | 12,000 a sample |
 | settling | 4 | 339,064 | |
-| overrange | 4 | 348,986 (the ss_cold run stopped at 227 ns) | |
+| overrange | 4 | 348,986 (the ss_cold run stopped at 227 ns; run B took 508,970 with xtrtol 2) | |
 | startup | 4 | 176,983 | |
 | opamp_gain | 4 | 84,482 | |
 | last_threshold | 4 | 61,088 | |
