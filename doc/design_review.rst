@@ -73,7 +73,7 @@ The first circuit that converted at every corner (commit a3dcee4) was read as a 
      - Rows ``ab_offset`` and ``ab_gain`` over all 30 samples. ``tests/test_matching.py``, in which two cases stay as listed misses: a lone error on a phase of high leverage is mostly fitted away.
    * - CI took 94 minutes on 8 cores and would not finish inside 120 minutes on two. The whole run took about 4 million Newton iterations, and the converter deck about 2,200 a half-phase, because 94 % of its time points lie within 15 ns of a clock edge, where about 50 switching events follow one another.
      - serious
-     - The clock generator takes its delays from rppd resistors into cap_cmim capacitors and drives the phases, set controls and selects through fewer gate levels (1,698 iterations a half-phase at tt). The over-range pairs have a bench of their own, the start-up deck ends at 1.2 us, and the matching bench runs the stage alone.
+     - The clock generator takes its delays from rppd resistors into cap_cmim capacitors and drives the phases, set controls and selects through fewer gate levels (1,698 iterations a half-phase at tt with xtrtol 7, schematic). That setting then stopped the converter at ss_cold, and with xtrtol 3 the converter took 2,162 a half-phase in the clean-clone CI run on commit 80ab056, so the count stays open in signoff/pending. The over-range pairs have a bench of their own, the start-up deck ends at 1.2 us, and the matching bench runs the stage alone.
      - ``.ci/run`` prints every run's Newton iterations and time points, their total and the wall time of ``make check``, and fails on a count over its limit unless signoff/pending lists it (``nerpipe/budget.py``, ``tests/test_budget.py``).
    * - At ss_cold the settled stage departed from the three-parameter residue model by up to 0.66 mV in the phases with digit 0, with the sign of the input, and the fitted gains came out 2.003 to 2.004. The settling figure of 0.79 mV at ss_cold was mostly this residual.
      - serious
