@@ -30,6 +30,29 @@ Attempt 1: set controls on the phase edges
 Attempt 2: truncation tolerance
    ``trtol=14`` brought a nominal sample to 12,863 iterations and moved the figures by at most 0.003 % and 0.005 mV. It stays out, because the same setting put 0.19 mV a step on the converter's residues, and 12,863 still misses the aim.
 
+Attempt 3: relative tolerance
+   The deck converges each point to ``reltol=1e-4``. Samples 1 to 3 at tt were run at four settings (``signoff sim signoff/nerpipe.toml matching --samples 3`` on copies of the deck, schematic), with 2e-5 as the reference:
+
+   ========  ==================  ==========================  ===============================  =====================
+   reltol    Newton iterations   offset difference (mV)      gain difference (%)              largest residual (mV)
+   ========  ==================  ==========================  ===============================  =====================
+   2e-5      24,821 to 25,035    +0.329, +0.166, -1.092      -0.079, +0.129, -0.114           0.044
+   1e-4      15,681 to 15,764    +0.334, +0.173, -1.074      -0.098, +0.107, -0.133           0.052
+   3e-4      11,026 to 11,180    +0.334, +0.167, -1.052      -0.111, +0.102, -0.153           0.060
+   1e-3      7,507 to 7,579      +0.323, +0.160, -1.033      -0.112, +0.108, -0.149           0.057
+   ========  ==================  ==========================  ===============================  =====================
+
+   At 3e-4 a sample takes under 12,000 iterations, but its figures lie up to 0.040 mV and 0.039 % from the reference, twice as far as at 1e-4 (0.018 mV and 0.022 %), and its largest residual comes 0.016 mV nearer the 0.1 mV limit. The deck keeps 1e-4. Note that at 1e-4 every gain difference reads about 0.02 % low against the reference, part of the systematic A/B gain difference of about -0.08 % seen at tt.
+
+Best figure: 15,486 to 18,068 iterations a sample (clean-clone CI run on commit 80ab056). The limit stays open in signoff/pending.
+
+budget-run and budget-total: iterations of one run and of the whole CI
+----------------------------------------------------------------------
+
+The only runs above 250,000 iterations are the four converter decks, and they take half of the whole run's count, with the matching samples a sixth. Both limits follow the converter's count a half-phase and the matching count a sample, so the three attempts at each of those above are the attempts at these. At 1,100 iterations a half-phase the converter would take about 191,000 a corner, and the whole run would come to about 2.25 million with the matching samples as they are.
+
+Best figure: 384,231 iterations for the largest run (converter at ss_cold) and 2,975,963 for the whole run (clean-clone CI run on commit 80ab056). Both stay open in signoff/pending.
+
 ab_offset and ab_gain: a figure from every sample
 -------------------------------------------------
 
