@@ -10,7 +10,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean
+.PHONY: all setup cosim sim test check lint clean crossings
 
 all: setup cosim
 
@@ -59,6 +59,23 @@ check: setup cosim lint test
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending
+
+# Run the block benches at the crossings of the ranges, two runs at a time, outside check
+CROSSING_CASES := ff_cold ff_hot_low sf fs ss_hot_bcs ff_cold_wcs
+CROSSING_BLOCKS := opamp sccore comparator refsel clockgen
+
+crossings:
+	@echo "crossings: $(CROSSING_BLOCKS) at $(CROSSING_CASES)"
+	@mkdir -p build/crossings
+	@for block in $(CROSSING_BLOCKS); do for name in $(CROSSING_CASES); do echo $$name $$block; done; done | \
+	  xargs -n 2 -P 2 bash benches/crossings/run.sh; status=$$?; \
+	echo "crossings: results"; \
+	for block in $(CROSSING_BLOCKS); do for name in $(CROSSING_CASES); do \
+	  cat build/crossings/$$name/$$block/judged.txt 2>/dev/null || echo "crossing $$name $$block: no result"; \
+	done; done | tee build/crossings/results.txt; \
+	if grep -q ': no result' build/crossings/results.txt; then status=1; fi; \
+	echo "crossings: $$(grep -c ': MISS' build/crossings/results.txt) figures missed their limits"; \
+	exit $$status
 
 clean:
 	rm -rf build

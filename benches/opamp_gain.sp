@@ -80,15 +80,24 @@ let g1 = (vo2-vo1)/(ve2-ve1)
 let g2 = (vo3-vo2)/(ve3-ve2)
 let g3 = (vo4-vo3)/(ve4-ve3)
 let g4 = (vo5-vo4)/(ve5-ve4)
-let dc_gain_db = db(min(min(g1, g2), min(g3, g4)))
+let gain_min = min(min(g1, g2), min(g3, g4))
 let out_cm_error_mv = 1000*(max(abs(vcm1-0.6), abs(vcm5-0.6)))
 print g1
 print g2
 print g3
 print g4
-print dc_gain_db
 print out_cm_error_mv
 rusage totiter tranpoints accept
+
+* Stop with an error on a segment gain at or below zero, because that is
+* positive feedback and db() would print its magnitude as a gain
+if gain_min gt 0
+  let dc_gain_db = db(gain_min)
+  print dc_gain_db
+else
+  echo "error: a segment gain is missing, zero or negative, so no dc_gain_db"
+  quit 1
+end
 * Quit here, because batch mode would otherwise run the whole analysis a second time.
 quit
 .endc

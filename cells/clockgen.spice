@@ -78,23 +78,31 @@ XNbcl main2_b clear_b b_clr vdd vss ng_nor2 wn=1u wp=4u $ as XNas
 * 13 ns after the next one, after b8 is decided at 0.
 XNl main1_b last_b comp_last vdd vss ng_nor2 wn=1u wp=4u $ four reference switches and 10 fF of wire
 
-* Estimated wiring of the internal nets, 10 to 20 um each
-Cwclkb clk_b vss 3f
-Cwclkin clk_in vss 3f
-Cwresetb reset_b vss 2f
-Cwresetd reset_d vss 2f
-Cwriseb rise_b vss 2f
-Cwfallb fall_b vss 2f
-Cwlogicb logic_b vss 2f
-Cwx x vss 2f
-Cwxb x_b vss 2f
-Cwmain1b main1_b vss 3f
-Cwmain2b main2_b vss 3f
-Cwlock1 lock1 vss 2f
-Cwlock2 lock2 vss 2f
-Cwsmpb sample_b vss 2f
-Cwholdb hold_b vss 2f
-Cwclearb clear_b vss 2f
-Cwlastb last_b vss 2f
+* Estimated wiring
+* The RC bank sits beside the input buffer, with the reset, logic and phase
+* groups along it and the control gates in a row beyond the phase group.
+Cw_clk_b clk_b vss 4f $ about 20 um at 0.2 fF/um, to the buffer, XRpb and XNrf
+Cw_clk_in clk_in vss 5f $ about 25 um, along the RC bank to three resistors
+Cw_ramp_rst ramp_rst vss 2f $ about 10 um, resistor end to capacitor and XIr1
+Cw_ramp_log ramp_log vss 2f $ as Cw_ramp_rst
+Cw_ramp_pa ramp_pa vss 3f $ about 15 um, across the 16 um capacitor to XIxa
+Cw_ramp_pb ramp_pb vss 3f $ as Cw_ramp_pa
+Cw_reset_b reset_b vss 2f $ about 10 um inside the reset group
+Cw_reset_d reset_d vss 1f $ a few um inside the reset group
+Cw_rise_b rise_b vss 1f $ as Cw_reset_d
+Cw_fall_b fall_b vss 1f $ as Cw_reset_d
+Cw_logic_b logic_b vss 1f $ a few um between the two logic clock inverters
+Cw_x x vss 3f $ about 15 um, from the RC bank to the phase group
+Cw_x_b x_b vss 3f $ as Cw_x
+Cw_main1_b main1_b vss 6f $ about 30 um, along the control row and to the lock
+Cw_main2_b main2_b vss 6f $ as Cw_main1_b
+Cw_ramp_k1 ramp_k1 vss 2f $ about 10 um, lock resistor to capacitor and XIk1
+Cw_ramp_k2 ramp_k2 vss 2f $ as Cw_ramp_k1
+Cw_lock1 lock1 vss 3f $ about 15 um, from the lock to the other phase's NOR
+Cw_lock2 lock2 vss 3f $ as Cw_lock1
+Cw_sample_b sample_b vss 2f $ about 10 um inside the control row
+Cw_hold_b hold_b vss 2f $ as Cw_sample_b
+Cw_clear_b clear_b vss 2f $ as Cw_sample_b
+Cw_last_b last_b vss 2f $ as Cw_sample_b
 
 .ends clockgen

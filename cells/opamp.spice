@@ -42,10 +42,10 @@ XMSP kp cmfb vss vss sg13_lv_nmos w=28u l=1u ng=14                ; other half o
 XMSN kn cmfb vss vss sg13_lv_nmos w=28u l=1u ng=14                ; as XMSP
 
 * Miller compensation
-XRZP x1p zp vss rppd w=1u l=38u                                   ; 9.9 kOhm, zero near 190 MHz adds phase at crossover
-XRZN x1n zn vss rppd w=1u l=38u                                   ; as XRZP
-XCCP zp outp cap_cmim w=8.1u l=8.1u                               ; 100 fF
-XCCN zn outn cap_cmim w=8.1u l=8.1u                               ; as XCCP
+XRZP x1p zp vss rppd w=1u l=50u                                   ; 13 kOhm, zero near 90 MHz adds phase at crossover
+XRZN x1n zn vss rppd w=1u l=50u                                   ; as XRZP
+XCCP zp outp cap_cmim w=10u l=10u                                 ; 152 fF, splits the poles on the stage's 0.45 pF load
+XCCN zn outn cap_cmim w=10u l=10u                                 ; as XCCP
 
 * PMOS cascode bias
 XMBP vbp vbp vdd vdd sg13_lv_pmos w=1u l=0.25u ng=1               ; output device replica, 3 uA

@@ -146,7 +146,7 @@ Blocks
 Results
 -------
 
-The figures measured against the specification, with the run that made each, are in the results table of the README. The block benches give these further figures at typical, from the schematic:
+The figures measured against the specification, with the run that made each, are in the results table of the README. The benches below give these further figures from the schematic, at typical unless a row names another corner. The opamp's unity-gain frequency is read from its differential gain with the whole stage and both comparators as its load, in the amplify configuration.
 
 .. list-table::
    :header-rows: 1
@@ -154,12 +154,12 @@ The figures measured against the specification, with the run that made each, are
    * - Figure
      - Value
      - Bench
-   * - opamp GBW, loaded, ss_hot
-     - 117 MHz
-     - opamp block bench
-   * - opamp slew rate a side, ss_hot / tt
-     - 82 / 98 V/us
-     - opamp block bench
+   * - opamp GBW with the stage as its load, ss_hot
+     - 100 MHz
+     - benches/stability.sp (``gbw_mhz``), ``signoff sim signoff/nerpipe.toml stability --corner ss_hot``
+   * - opamp slew rate a side, 0.4 V step a side, ss_hot / tt
+     - 91 / 105 V/us
+     - benches/block/opamp_settle.sp (``slew_v_per_us``) at ss_hot and tt
    * - opamp input noise at 1 MHz / 10 MHz
      - 56 / 34 nV/sqrt(Hz)
      - benches/block/opamp_noise.sp

@@ -22,7 +22,7 @@ The plan of nerpipe was reviewed before design work by reviewers who had only th
    * - Comparator kickback is invisible to a settling bench whose slow and fast runs share the reset timing, and only 5.5 ns separate the decision from the sampling edge.
      - serious
      - The slow fit reads the output just before each comparator reset, where it is free of kickback, and the fast run is read at the early phase edge. clockgen keeps at least 4 ns between decision and early edge at every corner. The kick left in a sampled residue is budgeted at 0.3 mV.
-     - Settling bench (row ``residue_settling``). The run with a comparator input pair four times wider, applied as a deliberate test bug to a copy, is pending under ``kickback-run``.
+     - Settling bench (row ``residue_settling``). A run at ss_hot on a copy with each comparator's input pair four times wider (tests/cases/comparator_input_x4.patch) raised the figure from 0.050 to 0.262 mV, with the largest fit residual at 0.077 mV, against the unchanged bench on the same copy (``signoff sim signoff/nerpipe.toml settling --corner ss_hot``, schematic, cells of commit 34d308d). The row of 1.5 mV does not catch a kick of that size, and it leaves little of the 0.3 mV kick budget.
    * - An input just past full scale drives every decision to +1, the residue diverges and the saturated summing node leaves charge that set A picks up in the next hold, 2 to 7 LSB in the next pixel.
      - serious
      - In HP10 set B samples vcm (logic signal ``clear``), and in HP1 refsel forces set B's selection to vcm, so the opamp returns to zero before HP2.
@@ -79,3 +79,27 @@ The first circuit that converted at every corner (commit a3dcee4) was read as a 
      - serious
      - The channel charge of the 10 um top-plate switch split at turn-off through the output switch, whose resistance follows the signal at ss_cold. The top-plate switch is 1.8 um and the output-switch PMOS twice its NMOS. A carry of 0.02 to 0.19 mV per digit of the phase before, from the reference switches, scales the reference alike for every digit and is fitted as a fourth term. Every fit prints its largest residual and fails the run above 0.1 mV.
      - Settling bench at every corner (row ``residue_settling``), ``tests/test_settling.py``.
+   * - The stability bench loaded each opamp output with about 0.26 pF of lumped capacitors, while the real output also carries the bottom-plate switches of both sets, both comparators and the top-level wiring, near 0.45 pF. On the real stage the hold phase margin was 54.7 degrees at tt and 47.2 at ff_hot.
+     - serious
+     - The stability bench breaks the differential loop inside the real stage (opamp, sccore and both comparators, with the controls held at their hold and amplify levels) by double injection at the summing nodes. The Miller capacitors grew from 100 to 152 fF and the nulling resistors from 9.9 to 13 kOhm, which gives 66.5 degrees at ff_hot and 73.5 at tt.
+     - Rows ``phase_margin`` and ``cmfb_phase_margin`` at every corner on the stability bench. The fault tests/faults/miller_quarter.patch (each Miller capacitor a quarter of its area) gave 18.3 to 27.6 degrees and failed ``phase_margin`` in a planted copy.
+   * - The first stage holds x1p and x1n with its own common-mode amplifier (XMAP, XMAN, cmc and the PMOS loads), a feedback loop whose margin no bench showed.
+     - serious
+     - The stability bench splits that loop at cmc on the real stage. Its margin is 93.9 to 99.9 degrees with crossover at 17 to 24 MHz, so the loop needed no change.
+     - Row ``first_stage_cm_margin`` of the project's own, at least 45 degrees at every corner.
+   * - The settling inputs never gave the largest steps: a 0.4 V hold step from an input near full scale, HP10 with r7 just above zero, an amplification just past +Vref/4.
+     - minor
+     - The fast run converts two more held inputs after the fit inputs and judges them against the fit of the slow run: +0.399 V, a 0.4 V hold step in HP2 followed by every digit +1, and +0.10015 V, just past +Vref/4, which steps set B from +0.100 to -0.200 V in HP3, leaves r7 at +19 mV and steps set A to -0.36 V in HP10. The figure is 0.094, 0.317, 0.311 and 0.092 mV at tt, ss_cold, ss_hot and ff_hot over 40 judged phases (``signoff sim signoff/nerpipe.toml settling``, schematic, with the 152 fF Miller capacitors).
+     - Settling bench at every corner (row ``residue_settling``).
+   * - opamp_gain took the dB of the smallest signed segment gain, so a negative segment (positive feedback) would have printed its magnitude as a gain.
+     - minor
+     - The deck prints no figure and stops with an error when any segment gain is zero or negative.
+     - A run of the gain bench at tt on a copy with the second segment's sign flipped stopped with that error and left ``opamp_dc_gain`` not measured (``signoff sim signoff/nerpipe.toml opamp_gain --corner tt``, exit 1).
+   * - The datasheet's opamp GBW and slew came from a block bench run before the sink replica, the nulling resistor and the Miller capacitors changed, under a typical heading over ss_hot figures.
+     - minor
+     - The rows were rerun on the current opamp: a unity-gain frequency of 100 MHz at ss_hot with the whole stage as load (stability bench) and a slew rate of 91 and 105 V/us a side at ss_hot and tt (opamp_settle.sp), both from the schematic.
+     - The datasheet's opamp rows name their bench, corner and run.
+   * - clockgen's and refsel's internal nets carried no estimated wire load.
+     - minor
+     - Every internal net of clockgen and refsel carries an estimated wire capacitor of 1 to 6 fF from a placement of its gate groups. With them the early edge falls 7.9 to 12.7 ns after the clock edge, the non-overlap is 0.96 to 1.77 ns and the decision leads the early edge by 5.9 to 8.3 ns over the four corners (benches/block/clockgen_timing.sp, schematic).
+     - clockgen timing bench at every corner, and at the six crossings of doc/crossings.rst.

@@ -39,6 +39,15 @@ Operating point with every CMFB switch open
 Singular matrix at zn at ss_hot
    The Miller resistor node had no DC path in the AC bench. The opamp decks set rshunt to 1e12 Ohm.
 
+Phase margin of 47 degrees on the real stage
+   With the loop broken inside the stage (sccore and both comparators attached, about 0.45 pF on each output), the hold phase margin was 54.7 degrees at tt and 47.2 at ff_hot with 100 fF Miller capacitors and 9.9 kOhm nulling resistors, against 64.3 on the lumped load of the earlier bench. The first-stage output carries about as much capacitance as the Miller capacitor, so the poles did not split far enough. The Miller capacitors are 152 fF and the resistors 13 kOhm (zero near 90 MHz), which gives 66.5 degrees at ff_hot and 73.5 at tt (stability bench, schematic). The settling error at ss_hot rose from 0.050 to 0.336 mV with the slower loop.
+
+Comparator latches at mid-rail in the AC bench
+   The operating point of the stability bench left both comparator latches at mid-rail, where their input devices load the outputs as no decided comparator does, and .nodeset was ignored under gmin stepping. The bench holds one latch node of each comparator at 0 V through 1 MH, as after a decision.
+
+CMFB margin read as 442 degrees
+   With cmfb held for the loop break, a second common-mode loop through the summing nodes and the input pair starts the loop gain negative, and the phase read from 0 degrees gave 442. The loop is stable (one open-loop pole in the right half-plane, one encirclement). Each phase is now read from its low-frequency end, and the sweep starts at 100 kHz, because below about 30 kHz the 1 MH DC paths bend the loop gain.
+
 Capacitor sets and switches
 ---------------------------
 
@@ -68,6 +77,9 @@ Common-mode step of -31 mV on the top plate
 
 Measurement sources that broke the operating point
    ``.meas ... par('10m/i(V)')`` created behavioural sources that blew up at the operating point. The arithmetic moved to ``let`` inside ``.control``.
+
+Transient operating points in the switch bench
+   At the crossings ff_cold, fs, ss_hot_bcs and ff_cold_wcs, and at ss_cold, sccore_switches.sp reached its operating points only through ngspice's fallback to a transient operating point (7 to 22 of them), and a run took up to 100,281 Newton iterations against 6,310 at tt. The switch nodes float between their on-resistance sweeps. A 1 TOhm shunt on every node gave the same figures with 10 fallbacks and 22,837 iterations at ff_cold; ss_cold still falls back 18 times. The bench carries the shunt, and the floating nodes still lack .nodeset values.
 
 Converter decks
 ---------------
@@ -146,6 +158,9 @@ Timestep too small with the RC clock generator
 
 Over-range deck stopped at ss_cold
    With xtrtol 3 the over-range deck stopped at ss_cold 227 ns into the run, 2.3 ns after a falling clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, while the converter deck with the same cells and settings ran through the same instant. The two decks differ only in the held pixel, here +0.42 V from the start. The first 0.6 us ran through with xtrtol 2 (32,170 Newton iterations), xtrtol 1 (38,179) and reltol 1e-5 (54,179). The over-range deck now sets xtrtol 2.
+
+Settling deck counted without its fast run
+   The settling deck printed ``rusage`` once, after the slow run, but ``reset`` between the two runs clears ngspice's counts, so the budget counted only the slow run (about 85,000 iterations a corner) and never the fast one. The deck now prints the counts before the reset and at its end, and the budget script sums one print for each block between resets and fails a log with more or fewer prints than that.
 
 Matching bench
 --------------

@@ -44,38 +44,62 @@ def _number(text, path, kind):
     return value
 
 
-def read_log(path, name):
-    """The last counts that ngspice's rusage printed in one run log."""
+def resets(deck):
+    """How many times the deck's control section resets the counts."""
+    try:
+        lines = pathlib.Path(deck).read_text(errors="replace").splitlines()
+    except OSError as error:
+        raise BudgetError(f"cannot read {deck}: {error}") from None
+    return sum(1 for line in lines if line.strip().lower() == "reset")
+
+
+def read_log(path, name, blocks=1):
+    """The counts of one run log, summed over the blocks that reset divides.
+
+    rusage counts from the last reset, so a deck prints it once before each
+    reset and once at its end, and the run's count is the sum of those prints.
+    """
     try:
         lines = pathlib.Path(path).read_text(errors="replace").splitlines()
     except OSError as error:
         raise BudgetError(f"cannot read {path}: {error}") from None
-    counts = {}
+    totals = {"Total iterations": [], "Accepted timepoints": []}
     half_phases = None
     for line in lines:
         found = COUNT.match(line.strip())
         if found:
-            counts[found.group(1)] = _number(found.group(2), path, found.group(1).lower())
+            value = _number(found.group(2), path, found.group(1).lower())
+            totals.setdefault(found.group(1), []).append(value)
         found = HALF_PHASES.match(line.strip())
         if found:
             half_phases = _number(found.group(1), path, "half-phase count")
-    if "Total iterations" not in counts:
+    iterations = totals["Total iterations"]
+    if not iterations:
         raise BudgetError(f"{path}: no 'Total iterations' line, so the run cannot be counted")
-    points = counts.get("Accepted timepoints")
-    return Run(name, int(counts["Total iterations"]), None if points is None else int(points), half_phases)
+    if len(iterations) != blocks:
+        raise BudgetError(
+            f"{path}: {len(iterations)} 'Total iterations' lines for {blocks} blocks between resets, "
+            "so the run cannot be counted")
+    points = totals["Accepted timepoints"]
+    if points and len(points) != blocks:
+        raise BudgetError(f"{path}: {len(points)} 'Accepted timepoints' lines for {blocks} blocks")
+    return Run(name, int(sum(iterations)), int(sum(points)) if points else None, half_phases)
+
+
+def run_name(folder, log):
+    """A run's name from its path: converter/tt, or faults/NAME/stability/tt under a fault."""
+    parts = log.parent.relative_to(folder).parts
+    return "/".join(part for part in parts if part not in ("spec", "run"))
 
 
 def runs(folder):
     """Every ngspice run below a signoff output folder, by its path from there."""
     folder = pathlib.Path(folder)
-    logs = sorted(folder.rglob("run.log"))
+    # Count only folders with a deck, because a fault's own folder holds signoff's log.
+    logs = sorted(log for log in folder.rglob("run.log") if (log.parent / "run.sp").is_file())
     if not logs:
-        raise BudgetError(f"no run.log below {folder}")
-    found = []
-    for log in logs:
-        name = str(log.parent.relative_to(folder))
-        found.append(read_log(log, name.removeprefix("spec/")))
-    return found
+        raise BudgetError(f"no ngspice run.log below {folder}")
+    return [read_log(log, run_name(folder, log), resets(log.parent / "run.sp") + 1) for log in logs]
 
 
 def pending_keys(path):

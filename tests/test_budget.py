@@ -3,9 +3,10 @@ import pytest
 from nerpipe import budget
 
 
-def write_run(folder, name, iterations, points=1000, half_phases=None, extra=""):
+def write_run(folder, name, iterations, points=1000, half_phases=None, extra="", deck="deck\n.end\n"):
     run = folder / "spec" / name
     run.mkdir(parents=True)
+    (run / "run.sp").write_text(deck)
     text = "No. of Data Rows : 12\n"
     if half_phases is not None:
         text += f"half_phases = {half_phases}\n"
@@ -113,3 +114,47 @@ def test_converter_without_half_phases_fails(tmp_path, capsys):
 def test_empty_folder_fails(tmp_path, capsys):
     assert figures(tmp_path, capsys)[0] == 1
     assert figures(tmp_path / "none", capsys)[0] == 1
+
+
+def test_fault_runs_are_counted_and_signoff_logs_skipped(tmp_path, capsys):
+    write_run(tmp_path, "stability/tt", 2_000)
+    fault = tmp_path / "faults" / "miller_quarter"
+    write_run(fault / "run", "stability/tt", 3_000)
+    (fault / "run.log").write_text("signoff 1.6c: nerpipe\nFAIL  spec\n")
+    status, text = figures(tmp_path, capsys)
+    assert status == 0
+    assert "faults/miller_quarter/stability/tt" in text
+    assert "total of 2 runs" in text and "5000" in text
+
+
+def test_deck_without_counts_under_a_fault_fails(tmp_path, capsys):
+    write_run(tmp_path, "stability/tt", 2_000)
+    write_run(tmp_path / "faults" / "miller_quarter" / "run", "stability/tt", None)
+    status, text = figures(tmp_path, capsys)
+    assert status != 0
+    assert "no 'Total iterations' line" in text
+
+
+RESET_DECK = "deck\n.control\ntran 1n 1u\nrusage totiter\nreset\ntran 1n 1u\nrusage totiter\n.endc\n.end\n"
+SECOND_BLOCK = "Total iterations = 85000\n\nAccepted timepoints = 900\n"
+
+
+def test_blocks_between_resets_are_summed(tmp_path, capsys):
+    write_run(tmp_path, "settling/tt", 30_000, points=100, extra=SECOND_BLOCK, deck=RESET_DECK)
+    status, text = figures(tmp_path, capsys)
+    assert status == 0
+    assert "total of 1 runs" in text and "115000" in text and "1000" in text
+
+
+def test_count_missing_for_a_reset_block_fails(tmp_path, capsys):
+    write_run(tmp_path, "settling/tt", 30_000, deck=RESET_DECK)
+    status, text = figures(tmp_path, capsys)
+    assert status != 0
+    assert "1 'Total iterations' lines for 2 blocks" in text
+
+
+def test_cumulative_count_printed_twice_fails(tmp_path, capsys):
+    write_run(tmp_path, "startup/tt", 30_000, extra=SECOND_BLOCK)
+    status, text = figures(tmp_path, capsys)
+    assert status != 0
+    assert "2 'Total iterations' lines for 1 blocks" in text

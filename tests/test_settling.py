@@ -212,3 +212,29 @@ def test_carry_follows_the_digit_before(tmp_path):
     assert {phase.previous for phase in found} == {-1, 0, 1}
     # HP1 of the second input follows HP10 of the first
     assert found[9].kind == "zero" and found[9].previous == found[8].digit
+
+
+def test_largest_steps_are_judged_against_the_slow_fit(tmp_path):
+    # The deck's own held inputs: the fit inputs slow, the largest steps at speed only
+    slow = [0.3311, -0.1537, 0.237]
+    fast = [0.3311, -0.1537, 0.399, 0.10015]
+    own = [0.0] * 40
+    own[21], own[32], own[39] = 0.2e-3, 0.3e-3, -0.25e-3
+    # Gains and offsets near the stage's own, so that r7 of the last input stays above zero
+    gains, offsets = (2.0004, 1.9996), (10e-6, -20e-6)
+    synthetic.stage_record(tmp_path / "settle_slow.txt", slow, half=500e-9, gains=gains, offsets=offsets)
+    synthetic.stage_record(tmp_path / "settle_fast.txt", fast, gains=gains, offsets=offsets, own_errors=own)
+    fits = settling.fit(settling.phases(waves.read(tmp_path / "settle_slow.txt", settling.COLUMNS)))
+    found = settling.phases(waves.read(tmp_path / "settle_fast.txt", settling.COLUMNS))
+    values = settling.errors(found, fits)
+    assert len(found) == 39
+
+    # The hold step of +0.399 V, the amplification just past +Vref/4, the HP10 step after r7 just above zero
+    hold, past, last = found[20], found[31], found[38]
+    assert (hold.kind, hold.number) == ("hold", 2) and hold.x == pytest.approx(0.399, abs=1e-6)
+    assert (past.number, past.side, past.digit) == (3, "B", 1) and past.x == pytest.approx(0.10015, abs=1e-6)
+    assert (last.number, last.side, last.digit) == (10, "A", 1) and 0 < last.x < 0.05
+    assert values[20] == pytest.approx(0.2e-3, abs=1e-6)
+    assert values[31] == pytest.approx(0.3e-3, abs=1e-6)
+    assert values[38] == pytest.approx(-0.25e-3, abs=1e-6)
+    assert max(abs(value) for index, value in enumerate(values) if index not in (20, 31, 38)) < 1e-6

@@ -50,7 +50,9 @@ XSW_SUM tsum level vdd 0 vdd 0 sc_tg_sum
 XSW_OUT tout level vdd 0 vdd 0 sc_tg_out
 XSW_REF tref level vdd 0 vdd 0 sc_tg_ref
 
-.option method=gear reltol=1e-4
+* Shunt every node with 1 TOhm, because the floating switch nodes sent the
+* operating point to its transient fallback away from tt
+.option method=gear reltol=1e-4 rshunt=1e12
 .control
 save v(vdd) i(Vph1e) i(Va_cso) i(Vtop) i(Vsum) i(Vout) i(Vref) i(Vsump) i(Vsumn) i(Vcm) i(Vrefp) i(Vref4)
 

@@ -25,7 +25,7 @@ nerpipe is an 8-bit, 2 MS/s cyclic ADC for the column of a CMOS image sensor, on
         +-----------------------+
 ```
 
-Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0.6 V), so the LSB is 3.125 mV. The code of an input v is ideally (v + 0.4 V)/LSB - 0.5, and the code is valid one conversion after the pixel is sampled. The operation, ports and budgets are described in [doc/datasheet.rst](doc/datasheet.rst), the error budgets in [doc/error_budget.rst](doc/error_budget.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst) and the failures met during design in [doc/failures.rst](doc/failures.rst).
+Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0.6 V), so the LSB is 3.125 mV. The code of an input v is ideally (v + 0.4 V)/LSB - 0.5, and the code is valid one conversion after the pixel is sampled. The operation, ports and budgets are described in [doc/datasheet.rst](doc/datasheet.rst), the error budgets in [doc/error_budget.rst](doc/error_budget.rst), the review of the plan in [doc/design_review.rst](doc/design_review.rst) the failures met during design in [doc/failures.rst](doc/failures.rst), and the block benches at the crossings of the specification's ranges in [doc/crossings.rst](doc/crossings.rst) (`make crossings`, not part of CI).
 
 ## Results
 
@@ -46,7 +46,7 @@ All figures come from the schematic (transistors with the kit's junction areas a
 | Power of the analog supply | at most 0.8 mW | 0.318 | | | | A |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
 
-The matching rows are met from all 30 samples, with the largest fit residual at 0.076 mV against the bench's limit of 0.1 mV; the stretch row of 0.5 mV for the offset difference is met too. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
+The matching rows are met from all 30 samples, with the largest fit residual at 0.076 mV against the bench's limit of 0.1 mV; the stretch row of 0.5 mV for the offset difference is met too. The power row covers the analog supply, which feeds every transistor block, and the logic's power will come from the OpenROAD flow's power report once the logic is taken through that flow, which is not built yet. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ### Simulation budget
 
