@@ -44,7 +44,19 @@ vinn vinn_src 0 pwl(0 0.7992
 + {t0+130*thalf} 0.49865 {t0+130*thalf+20n} 0.4729
 + {t0+140*thalf} 0.4729 {t0+140*thalf+20n} 0.44695
 + {t0+150*thalf} 0.44695 {t0+150*thalf+20n} 0.4005)
-.include initial.spice
+* Start the CMFB and the capacitor sets near their settled levels, as the other converter decks do
+.ic v(xdut.xstage.xop.cmfb)=0.33 v(xdut.xstage.xop.cmref)=0.33
++ v(xdut.xstage.xop.r1c)=0.33 v(xdut.xstage.xop.r2c)=0.33
++ v(xdut.xstage.xop.r1p)=0.6 v(xdut.xstage.xop.r1n)=0.6
++ v(xdut.xstage.xop.r2p)=0.6 v(xdut.xstage.xop.r2n)=0.6
++ v(xdut.xstage.xop.x1p)=0.69 v(xdut.xstage.xop.x1n)=0.69
++ v(outp)=0.6 v(outn)=0.6 v(xdut.xstage.sump)=0.6 v(xdut.xstage.sumn)=0.6
+
+* Converge each point to 1e-4 with a tighter truncation estimate than the settling
+* deck (xtrtol 3), because with the 152 fF Miller capacitors this deck stopped at
+* ss_cold with "timestep too small" 2.2 ns after a clock edge, where a comparator
+* begins to evaluate, as the over-range deck did. A second .option line does not override.
+.option method=gear reltol=1e-4 xtrtol=2 rshunt=1e12
 .save v(vsupply) i(vsup) v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 2n {tstart+165*thalf} uic
@@ -65,6 +77,12 @@ while marks < 8
   delete all
   let reached = time[length(time)-1] * 1e6
   echo "progress: $&reached us of 8.7 us simulated"
+
+  * Stop on an aborted run, because resume would start it again from zero
+  if reached < mark * 1e6
+    echo "error: the run stopped at $&reached us, short of its mark"
+    quit 1
+  end
 end
 resume
 

@@ -49,7 +49,7 @@ The bench clock has a 100 ns period, and each half is one half-phase (HP). Phase
 
 While ``rst_n`` is low the logic holds ``sample`` and ``clear`` asserted, so set B samples vcm and amplifies zero in every period and no residue can grow before the first conversion. The first conversion starts at the first rising clock edge after ``rst_n`` rises, and its code is valid for one clock period at the start of the next conversion.
 
-Clock generator timing after each clock edge, with the spread over the four corners from benches/block/clockgen_timing.sp (schematic):
+Clock generator timing after each clock edge, with the spread over the four corners from benches/block/clockgen_timing.sp (schematic, with the estimated wire loads of clockgen and refsel):
 
 .. list-table::
    :header-rows: 1
@@ -59,32 +59,32 @@ Clock generator timing after each clock edge, with the spread over the four corn
      - Over corners
      - Limit
    * - comparator reset pulse width
-     - 1.70 ns
-     - 1.35 to 2.32 ns
+     - 1.72 ns
+     - 1.38 to 2.35 ns
      - at least 1 ns
    * - decision latched to early phase edge
-     - 6.89 ns
-     - 5.82 to 8.23 ns
+     - 6.94 ns
+     - 5.86 to 8.31 ns
      - at least 4 ns
    * - decision latched to logic clock edge (``clk_logic``)
-     - 1.57 ns
-     - 1.31 to 1.85 ns
+     - 1.56 ns
+     - 1.30 to 1.81 ns
      - after the decision
    * - logic clock edge to early phase edge
-     - 5.30 ns
-     - 4.50 to 6.55 ns
+     - 5.38 ns
+     - 4.56 to 6.67 ns
      - before the early edge
    * - early phase edge (top-plate switches open)
-     - 9.5 to 10.0 ns
-     - 7.8 to 12.6 ns
+     - 9.6 to 10.0 ns
+     - 7.9 to 12.7 ns
      - 6 to 15 ns
    * - early to main phase edge
-     - 0.27 ns
-     - 0.20 to 0.39 ns
+     - 0.28 ns
+     - 0.21 to 0.40 ns
      - main after early
    * - non-overlap of the phases
-     - 1.24 ns
-     - 0.93 to 1.73 ns
+     - 1.27 ns
+     - 0.96 to 1.77 ns
      - at least 0.8 ns
 
 Each delay is a kit rppd resistor into a cap_cmim capacitor, read by one inverter, because poly resistors and MIM capacitors spread less over corners than gate delays. The early phase is the NOR that waits for the other phase to end, the main phase follows it through two inverters, and every set control is one gate from the inverted main phases. The summing-node switches and the reference selects are driven in one stage in sccore and the bottom-plate switches in two, so the top plates open first.
@@ -155,7 +155,7 @@ The figures measured against the specification, with the run that made each, are
      - Value
      - Bench
    * - opamp GBW with the stage as its load, ss_hot
-     - 100 MHz
+     - 109 MHz
      - benches/stability.sp (``gbw_mhz``), ``signoff sim signoff/nerpipe.toml stability --corner ss_hot``
    * - opamp slew rate a side, 0.4 V step a side, ss_hot / tt
      - 91 / 105 V/us

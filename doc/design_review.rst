@@ -97,7 +97,7 @@ The first circuit that converted at every corner (commit a3dcee4) was read as a 
      - A run of the gain bench at tt on a copy with the second segment's sign flipped stopped with that error and left ``opamp_dc_gain`` not measured (``signoff sim signoff/nerpipe.toml opamp_gain --corner tt``, exit 1).
    * - The datasheet's opamp GBW and slew came from a block bench run before the sink replica, the nulling resistor and the Miller capacitors changed, under a typical heading over ss_hot figures.
      - minor
-     - The rows were rerun on the current opamp: a unity-gain frequency of 100 MHz at ss_hot with the whole stage as load (stability bench) and a slew rate of 91 and 105 V/us a side at ss_hot and tt (opamp_settle.sp), both from the schematic.
+     - The rows were rerun on the current opamp: a unity-gain frequency of 109 MHz at ss_hot with the whole stage as load (stability bench) and a slew rate of 91 and 105 V/us a side at ss_hot and tt (opamp_settle.sp), both from the schematic.
      - The datasheet's opamp rows name their bench, corner and run.
    * - clockgen's and refsel's internal nets carried no estimated wire load.
      - minor

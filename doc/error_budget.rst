@@ -21,19 +21,19 @@ The amplification window is 48 ns. A 0.2 V step a side slews in about 2 ns, and 
      - Simulated
    * - opamp DC gain, every corner
      - 72 dB
-     - 74.3 dB worst, at ff_hot (run B of the README)
+     - 74.4 dB worst, at ff_hot (run A of the README)
    * - opamp GBW at ss_hot
      - 100 MHz
-     - 117 MHz (block bench of the opamp, ss_hot, before the sink replica and nulling resistor changed; not rerun)
+     - 109 MHz with the whole stage as load (stability bench, ss_hot)
    * - phase margin, hold and amplify
      - 60 deg
-     - 64.3 deg worst, hold at ff_hot (run B)
+     - 66.5 deg worst, hold at ff_hot, on the real stage (run A)
    * - slew rate a side
      - 100 V/us
-     - 82 V/us at ss_hot, 98 V/us at tt (block bench of the opamp, before the same change; not rerun)
+     - 91 V/us at ss_hot, 105 V/us at tt (benches/block/opamp_settle.sp); the slower edge misses the budget at the slow corners, while the settling row holds
    * - residue own error at the early edge
      - 1.5 mV
-     - 0.79 mV worst, at ss_cold (run A of the README)
+     - 0.317 mV worst, at ss_cold (run A of the README)
 
 Code error at the slow corners
 ------------------------------
@@ -60,7 +60,7 @@ Power at typical
      - 25 for clockgen and refsel, 2.4 for both comparators (block benches, tt)
    * - whole converter, analog supply
      - 530 (limit 800)
-     - 289 (converter bench at tt, run A of the README)
+     - 318 (converter bench at tt, run A of the README)
 
 ENOB at the slow corners
 ------------------------

@@ -159,8 +159,17 @@ Timestep too small with the RC clock generator
 Over-range deck stopped at ss_cold
    With xtrtol 3 the over-range deck stopped at ss_cold 227 ns into the run, 2.3 ns after a falling clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, while the converter deck with the same cells and settings ran through the same instant. The two decks differ only in the held pixel, here +0.42 V from the start. The first 0.6 us ran through with xtrtol 2 (32,170 Newton iterations), xtrtol 1 (38,179) and reltol 1e-5 (54,179). The over-range deck now sets xtrtol 2.
 
+Converter deck stopped at ss_cold with the larger Miller capacitors
+   In the clean-clone CI run on commit 9cac636, with the 152 fF Miller capacitors and the wire loads of clockgen and refsel, the converter deck stopped at ss_cold 2.877 us into the run, 2.2 ns after a clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, the failure that the over-range deck met before. The deck's progress loop then resumed from the start, so its later output was void, and signoff voided the run on the ngspice error. The converter deck now carries its own start state and sets xtrtol 2, as the over-range deck does.
+
 Settling deck counted without its fast run
    The settling deck printed ``rusage`` once, after the slow run, but ``reset`` between the two runs clears ngspice's counts, so the budget counted only the slow run (about 85,000 iterations a corner) and never the fast one. The deck now prints the counts before the reset and at its end, and the budget script sums one print for each block between resets and fails a log with more or fewer prints than that.
+
+Settling deck over its count with five inputs at speed
+   Converting the fit inputs and three inputs of largest step at speed took 250,201 Newton iterations at ss_cold, over the 250,000 a run. A 2 ns cap on the fast run's step instead stopped ss_cold with "timestep too small" at 227 ns, the first comparator decision. One input just past +Vref/4 now gives both the +Vref/4 step and an r7 just above zero, so the fast run converts four inputs (222,703 iterations at ss_cold).
+
+Gain deck passed a negative segment
+   opamp_gain exited 0 with no figure when a segment gain was negative, because ngspice refuses db() of it and goes on. The deck now checks the smallest segment gain and ends with ``quit 1`` when it is zero or below.
 
 Matching bench
 --------------

@@ -29,42 +29,43 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 ## Results
 
-All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 80ab056. Its over-range deck stopped at ss_cold with "timestep too small" (doc/failures.rst), so that run ended SIGNOFF FAIL. Run B is `signoff sim signoff/nerpipe.toml overrange --corner tt,ss_cold,ss_hot,ff_hot` after the over-range deck was given its own truncation tolerance on commit 1ec7b22.
+All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 9cac636, with the 152 fF Miller capacitors, the stability bench on the real stage and the wire loads of clockgen and refsel. Its converter deck stopped at ss_cold with "timestep too small" at 2.88 us (doc/failures.rst), so that run ended SIGNOFF FAIL and gives no ss_cold figure for the converter. Run B is the clean-clone CI run on commit 80ab056, before those changes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
-| Residue own settling error | at most 1.5 mV | 0.089 | 0.027 | 0.050 | 0.181 | A |
-| Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.4 | 79.0 | 74.9 | 74.3 | A |
-| Phase margin, hold and amplify | at least 60 deg | 71.0 | 79.6 | 75.0 | 64.3 | A |
-| CMFB phase margin | at least 45 deg | 80.0 | 80.4 | 77.9 | 76.5 | A |
+| Residue own settling error | at most 1.5 mV | 0.094 | 0.317 | 0.311 | 0.092 | A |
+| Opamp DC gain, over +-0.2 V a side | at least 60 dB | 78.5 | 79.3 | 75.1 | 74.4 | A |
+| Phase margin, hold and amplify, on the real stage | at least 60 deg | 73.5 | 81.6 | 79.3 | 66.5 | A |
+| CMFB phase margin | at least 45 deg | 86.4 | 87.8 | 85.1 | 84.3 | A |
+| First-stage common-mode loop phase margin (own row) | at least 45 deg | 99.9 | 98.0 | 93.9 | 97.3 | A |
 | Start-up of the output common mode | at most 2 us | 0.224 | 0.324 | 0.224 | 0.174 | A |
-| Set A/B offset difference, sigma of 30 samples, input-referred | at most 1.0 mV | 0.376 | | | | A |
-| Set A/B gain difference, sigma of 30 samples | at most 0.2 % | 0.104 | | | | A |
-| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.492 | 0.492 | 0.492 | 0.548 | A |
-| Code right after an over-range input (own row) | at most 1 LSB | 0.3 | 0.3 | 0.3 | 0.3 | B |
+| Set A/B offset difference, sigma of 30 samples, input-referred | at most 1.0 mV | 0.378 | | | | A |
+| Set A/B gain difference, sigma of 30 samples | at most 0.2 % | 0.102 | | | | A |
+| Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.492 | stopped (0.492 in run B) | 0.508 | 0.508 | A |
+| Code right after an over-range input (own row) | at most 1 LSB | 0.3 | 0.3 | 0.3 | 0.3 | A |
 | comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | A |
 | Power of the analog supply | at most 0.8 mW | 0.318 | | | | A |
 | ENOB (model) | at least 7.2 bits | not built | | | | |
 
-The matching rows are met from all 30 samples, with the largest fit residual at 0.076 mV against the bench's limit of 0.1 mV; the stretch row of 0.5 mV for the offset difference is met too. The power row covers the analog supply, which feeds every transistor block, and the logic's power will come from the OpenROAD flow's power report once the logic is taken through that flow, which is not built yet. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
+The matching rows are met from all 30 samples, with the largest fit residual at 0.058 mV against the bench's limit of 0.1 mV; the stretch row of 0.5 mV for the offset difference is met too. The power row covers the analog supply, which feeds every transistor block, and the logic's power will come from the OpenROAD flow's power report once the logic is taken through that flow, which is not built yet. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way in [doc/failures.rst](doc/failures.rst).
 
 ### Simulation budget
 
-Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat exactly from run to run, while seconds do not. `.ci/run` prints every run's iterations and accepted time points, their total and the wall time of `make check`, and fails on a count over its limit unless signoff/pending lists that limit. Run A on 8 cores:
+Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat exactly from run to run, while seconds do not. `.ci/run` prints every run's iterations and accepted time points, their total and the wall time of `make check`, and fails on a count over its limit unless signoff/pending lists that limit. A deck that resets prints its counts before each reset, and the counts are summed; before run A the settling deck was counted without its fast run. Run A on 8 cores:
 
 | Bench | Runs | Newton iterations | Limit |
 |---|---|---|---|
-| converter | 4 | 1,486,848 (360,766 to 384,231 a run) | 250,000 a run, 1,100 a half-phase at tt |
-| matching | 30 | 473,128 (15,486 to 18,068 a sample) | 12,000 a sample |
-| settling | 4 | 339,064 | |
-| overrange | 4 | 348,986 (the ss_cold run stopped at 227 ns; run B took 508,970 with xtrtol 2) | |
-| startup | 4 | 176,983 | |
-| opamp_gain | 4 | 84,482 | |
-| last_threshold | 4 | 61,088 | |
-| stability | 4 | 5,384 | |
-| whole run | 58 | 2,975,963 | 2,000,000 |
+| converter | 4 | 1,628,297 (366,908 to 515,693 a run; the ss_cold run stopped at 2.88 us) | 250,000 a run, 1,100 a half-phase at tt |
+| settling | 4 | 871,200 (212,342 to 222,703 a run) | |
+| overrange | 4 | 512,890 | |
+| matching | 30 | 470,201 (15,512 to 16,049 a sample) | 12,000 a sample |
+| startup | 4 | 179,099 | |
+| opamp_gain | 4 | 84,845 | |
+| last_threshold | 4 | 61,580 | |
+| stability, and its run under the Miller fault | 8 | 19,320 | |
+| whole run | 62 | 3,827,432 | 2,000,000 |
 
-The converter took 2,162 iterations a half-phase at tt, and `make check` took 66.6 minutes against 40. These limits stay open in signoff/pending; the three attempts at the converter's count are in doc/attempts.rst.
+The converter took 2,176 iterations a half-phase at tt, and `make check` took 86.9 minutes against 40. These limits stay open in signoff/pending; the attempts are in doc/attempts.rst.
 
 ## Getting started
 
