@@ -29,7 +29,7 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 ## Results
 
-All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 9cac636, with the 152 fF Miller capacitors, the stability bench on the real stage and the wire loads of clockgen and refsel. Its converter deck stopped at ss_cold with "timestep too small" at 2.88 us (doc/failures.rst), so that run ended SIGNOFF FAIL and gives no ss_cold figure for the converter. Run B is the clean-clone CI run on commit 80ab056, before those changes.
+All figures come from the schematic (transistors with the kit's junction areas and estimated wire loads); no layout is extracted yet. Run A is the clean-clone CI run (`bash .ci/run`, which runs `signoff run signoff/nerpipe.toml`) on commit 9cac636, with the 152 fF Miller capacitors, the stability bench on the real stage and the wire loads of clockgen and refsel. Its converter deck stopped at ss_cold with "timestep too small" at 2.88 us (doc/failures.rst), so that run ended SIGNOFF FAIL and gives no ss_cold figure for the converter. The converter deck has since set xtrtol 2, as the over-range deck does; that deck has not been through a whole CI run yet. Run B is the clean-clone CI run on commit 80ab056, before those changes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run |
 |---|---|---|---|---|---|---|
