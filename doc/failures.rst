@@ -160,7 +160,7 @@ Over-range deck stopped at ss_cold
    With xtrtol 3 the over-range deck stopped at ss_cold 227 ns into the run, 2.3 ns after a falling clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, while the converter deck with the same cells and settings ran through the same instant. The two decks differ only in the held pixel, here +0.42 V from the start. The first 0.6 us ran through with xtrtol 2 (32,170 Newton iterations), xtrtol 1 (38,179) and reltol 1e-5 (54,179). The over-range deck now sets xtrtol 2.
 
 Converter deck stopped at ss_cold with the larger Miller capacitors
-   In the clean-clone CI run on commit 9cac636, with the 152 fF Miller capacitors and the wire loads of clockgen and refsel, the converter deck stopped at ss_cold 2.877 us into the run, 2.2 ns after a clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, the failure that the over-range deck met before. The deck's progress loop then resumed from the start, so its later output was void, and signoff voided the run on the ngspice error. The converter deck now carries its own start state and sets xtrtol 2, as the over-range deck does.
+   In the clean-clone CI run on commit 9cac636, with the 152 fF Miller capacitors and the wire loads of clockgen and refsel, the converter deck stopped at ss_cold 2.877 us into the run, 2.2 ns after a clock edge where a comparator begins to evaluate, with "timestep too small", cause unrecorded, the failure that the over-range deck met before. The deck's progress loop then resumed from the start, so its later output was void, and signoff voided the run on the ngspice error. The converter deck now carries its own start state and sets xtrtol 2, as the over-range deck does. With xtrtol 2, and with xtrtol 1, the first 3.0 us at ss_cold ran through (``signoff sim signoff/nerpipe.toml converter --corner ss_cold`` on a copy, stopped there for lack of time), and the loop now quits when a run ends short of its mark, because ``resume`` after an abort started the run again from zero.
 
 Settling deck counted without its fast run
    The settling deck printed ``rusage`` once, after the slow run, but ``reset`` between the two runs clears ngspice's counts, so the budget counted only the slow run (about 85,000 iterations a corner) and never the fast one. The deck now prints the counts before the reset and at its end, and the budget script sums one print for each block between resets and fails a log with more or fewer prints than that.
