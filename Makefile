@@ -6,11 +6,13 @@ COSIM := build/cosim/nerpipe_cosim.so
 RTL := rtl/nerpipe_logic.sv rtl/nerpipe_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+LAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
+LAYOUTS := build/layout/opamp.gds build/layout/sccore.gds
 
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean crossings
+.PHONY: all setup cosim sim test check lint clean crossings layout pictures
 
 all: setup cosim
 
@@ -30,6 +32,17 @@ $(COSIM): $(RTL)
 	ln -sf ../../rtl/nerpipe_logic.sv build/cosim/nerpipe_logic.v
 	cd build/cosim && ngspice vlnggen -- -sv nerpipe_cosim.v nerpipe_logic.v
 	test -f $@
+
+# Draw the stage's opamp and core with the kit's PCells
+layout: $(LAYOUTS)
+
+$(LAYOUTS) &: layout/stage.py
+	$(LAYOUT_PYTHON) layout/stage.py build/layout
+
+# Redraw the datasheet's layout pictures, which are committed
+pictures: layout
+	$(LAYOUT_PYTHON) layout/render.py build/layout/opamp.gds doc/layout_opamp.png
+	$(LAYOUT_PYTHON) layout/render.py build/layout/sccore.gds doc/layout_sccore.png
 
 lint:
 	verilator --lint-only -Wall --top-module nerpipe_cosim $(RTL)
@@ -55,7 +68,7 @@ sim: setup cosim
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: setup cosim lint test
+check: setup cosim lint test layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

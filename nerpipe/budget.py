@@ -92,14 +92,16 @@ def run_name(folder, log):
     return "/".join(part for part in parts if part not in ("spec", "run"))
 
 
-def runs(folder):
+def runs(folder, prefix="", required=True):
     """Every ngspice run below a signoff output folder, by its path from there."""
     folder = pathlib.Path(folder)
+    if not folder.is_dir():
+        raise BudgetError(f"no signoff output folder {folder}")
     # Count only folders with a deck, because a fault's own folder holds signoff's log.
     logs = sorted(log for log in folder.rglob("run.log") if (log.parent / "run.sp").is_file())
-    if not logs:
+    if not logs and required:
         raise BudgetError(f"no ngspice run.log below {folder}")
-    return [read_log(log, run_name(folder, log), resets(log.parent / "run.sp") + 1) for log in logs]
+    return [read_log(log, prefix + run_name(folder, log), resets(log.parent / "run.sp") + 1) for log in logs]
 
 
 def pending_keys(path):
@@ -145,11 +147,19 @@ def wall_report(wall_s):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("folder", help="output folder of signoff run, such as build/signoff/nerpipe")
+    parser.add_argument("more", nargs="*",
+                        help="output folders of further configurations, whose runs are named after them")
     parser.add_argument("--wall", type=float, help="wall time of make check in seconds")
     parser.add_argument("--pending", help="pending list whose own keys hold limits open")
     args = parser.parse_args(argv)
     try:
         found = runs(args.folder)
+        for folder in args.more:
+            name = pathlib.Path(folder).name
+            extra = runs(folder, name + ":", required=False)
+            if not extra:
+                print(f"budget: {name}: no ngspice runs")
+            found += extra
         verdicts = judge(found)
         keys = pending_keys(args.pending) if args.pending else set()
     except (BudgetError, OSError) as error:

@@ -158,3 +158,30 @@ def test_cumulative_count_printed_twice_fails(tmp_path, capsys):
     status, text = figures(tmp_path, capsys)
     assert status != 0
     assert "2 'Total iterations' lines for 1 blocks" in text
+
+
+def test_runs_of_further_configurations_are_counted_by_name(tmp_path, capsys):
+    main, extra = tmp_path / "nerpipe", tmp_path / "opamp"
+    write_run(main, "startup/tt", 40_000)
+    write_run(extra, "opamp_gain/tt", 7_000)
+    status = budget.main([str(main), str(extra)])
+    text = capsys.readouterr().out
+    assert status == 0
+    assert "opamp:opamp_gain/tt" in text and "total of 2 runs" in text and "47000" in text
+
+
+def test_further_configuration_without_runs_is_printed(tmp_path, capsys):
+    main, extra = tmp_path / "nerpipe", tmp_path / "sccore"
+    write_run(main, "startup/tt", 40_000)
+    extra.mkdir()
+    status = budget.main([str(main), str(extra)])
+    assert status == 0
+    assert "budget: sccore: no ngspice runs" in capsys.readouterr().out
+
+
+def test_missing_further_folder_fails(tmp_path, capsys):
+    main = tmp_path / "nerpipe"
+    write_run(main, "startup/tt", 40_000)
+    status = budget.main([str(main), str(tmp_path / "opamp")])
+    assert status == 1
+    assert "no signoff output folder" in capsys.readouterr().err
