@@ -8,11 +8,12 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
 LAYOUTS := build/layout/opamp.gds build/layout/sccore.gds
+EXTRACTED := build/extracted/joined/opamp.spice build/extracted/joined/sccore.spice
 
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean crossings layout pictures
+.PHONY: all setup cosim sim test check lint clean crossings layout extracted pictures
 
 all: setup cosim
 
@@ -36,8 +37,15 @@ $(COSIM): $(RTL)
 # Draw the stage's opamp and core with the kit's PCells
 layout: $(LAYOUTS)
 
-$(LAYOUTS) &: layout/stage.py
+$(LAYOUTS) &: $(wildcard layout/*.py)
 	$(LAYOUT_PYTHON) layout/stage.py build/layout
+
+# Extract the drawn cells and join the fingers of each transistor, which the benches simulate
+extracted: $(EXTRACTED)
+
+build/extracted/joined/%.spice: build/layout/%.gds nerpipe/fingers.py
+	signoff extract layout/extract.toml $*
+	python3 -m nerpipe.fingers build/extracted/$*.spice $@
 
 # Redraw the datasheet's layout pictures, which are committed
 pictures: layout
@@ -68,7 +76,7 @@ sim: setup cosim
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: setup cosim lint test layout
+check: setup cosim lint test extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

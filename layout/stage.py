@@ -122,8 +122,6 @@ class Mos(Device):
                    max(b[3] for b in shapes_of(layout, cell, "Metal1")))
         fingers = sorted({(b[0], b[2]) for b in shapes_of(layout, cell, "GatPoly")})
         poly_top = max(b[3] for b in shapes_of(layout, cell, "GatPoly"))
-        act_left = min(b[0] for b in active)
-        act_right = max(b[2] for b in active)
         act_top = max(b[3] for b in active)
         canvas.place(cell, x, y)
         terminals = []
@@ -136,6 +134,10 @@ class Mos(Device):
         for index, (left, right) in enumerate(strips):
             centre = x + (left + right) / 2
             canvas.box("Metal1", centre - 0.105, y + low, centre + 0.105, y + high)
+
+            # Lengthen a short strip downwards, away from the gate bar, for the Metal1 area minimum
+            if high - low < 0.45:
+                canvas.box("Metal1", centre - 0.105, y + high - 0.45, centre + 0.105, y + high)
             canvas.box("Metal2", centre - WIRE / 2, y + low, centre + WIRE / 2, y + high)
             count = max(1, int((high - low - 0.1 + 0.22) // 0.41))
             span = (count - 1) * 0.41
@@ -163,7 +165,6 @@ class Mos(Device):
         up_stack(canvas, x + middle, landing, "Metal1")
         terminals.append(Terminal(g, x + middle, landing, True))
 
-        self.extent = (x + min(act_left, 0) - 0.31, y - 0.31, x + act_right + 0.31, y + bar + 0.30)
         return terminals
 
     def size(self, canvas):
@@ -228,25 +229,54 @@ class Tap(Device):
         return box.width() / 1000 + 0.2, box.height() / 1000 + 0.3
 
 
-class Resistor(Device):
-    """Poly resistor laid along the row, left end down and right end up."""
+class WellTap(Tap):
+    """Well tap as tall as the tallest well in its row, set in from the ends of its well.
 
-    def __init__(self, kind, w, l, left, right):
+    Neighbouring wells on one net are merged at the height of the first, so a
+    tap that starts every run of wells carries the row's height. A tap at the
+    end of a well sits 1 um in, or its own buried layer notches the one that
+    the DRC deck generates from a well over 3 um high.
+    """
+
+    row = ()
+    inset = (0.0, 0.0)
+    height = 0.0
+
+    def draw(self, canvas, x, y):
+        return super().draw(canvas, x + self.inset[0], y)
+
+    def size(self, canvas):
+        width, height = super().size(canvas)
+        wells = [device.size(canvas)[1] for device in self.row if device.well and not isinstance(device, Tap)]
+        return width + sum(self.inset), max([height, self.height] + wells)
+
+
+class Resistor(Device):
+    """Poly resistor laid along the row, first end down and second end up.
+
+    The first end is on the left, or on the right for a mirrored half.
+    """
+
+    def __init__(self, kind, w, l, first, second, mirror=False):
         self.kind = kind
         self.params = {"w": w, "l": l}
-        self.nets = (left, right)
+        self.nets = (first, second)
+        self.mirror = mirror
 
     def draw(self, canvas, x, y):
         cell = canvas.pcell(self.kind, self.params)
         box = cell.bbox()
-        # Rotate by 270 degrees: the PCell's bottom pin goes left
+
+        # Turn the PCell's bottom pin to the left, or to the right when mirrored
         pins = sorted(shapes_of(canvas.layout, cell, "Metal1"), key=lambda b: b[1])
-        offset_x = x - box.bottom / 1000
-        offset_y = y + box.right / 1000
-        canvas.place(cell, offset_x, offset_y, rotation=3)
+        if self.mirror:
+            offset_x, offset_y, rotation = x + box.top / 1000, y - box.left / 1000, 1
+        else:
+            offset_x, offset_y, rotation = x - box.bottom / 1000, y + box.right / 1000, 3
+        canvas.place(cell, offset_x, offset_y, rotation=rotation)
         terminals = []
         for pin, net, up in ((pins[0], self.nets[0], False), (pins[-1], self.nets[1], True)):
-            moved = db.DBox(*pin).transformed(db.DCplxTrans(1, 270, False, offset_x, offset_y))
+            moved = db.DBox(*pin).transformed(db.DCplxTrans(1, 90 * rotation, False, offset_x, offset_y))
             cx, cy = moved.center().x, moved.center().y
             canvas.square("Via1", cx, cy, VIA)
             canvas.square("Metal2", cx, cy, PAD)
@@ -507,18 +537,467 @@ def write(canvas, path):
     print(f"layout: wrote {path}")
 
 
+# Opamp
+
+OPAMP_PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "ph1", "ph2", "vdd", "vss"]
+
+OPAMP_RIGHT = ["inn", "outn", "x1n", "a1n", "s1n", "tailn", "kn", "zn", "r1n", "r2n", "rmb", "tc2",
+         "cmfb", "cmx", "krep", "nrep", "ph1", "ph2", "r1c", "vbn2", "vbp", "vcm", "vss"]
+
+
+def well_row(canvas, devices):
+    # Find the highest PCell well, with devices 0.31 um above the row base
+    tops = []
+    for device in devices:
+        params = device.params() if isinstance(device, Tap) else device.params
+        cell = canvas.pcell(device.kind, params)
+        tops.append(0.31 + max(box[3] for box in shapes_of(canvas.layout, cell, "NWell")))
+    devices[0].height = max(tops)
+    return devices
+
+
+def nmos(w, l, ng, d, g, s, flip=False):
+    return Mos("nmos", w, l, ng, d, g, s, flip=flip)
+
+
+def pmos(w, l, ng, d, g, s, flip=False):
+    return Mos("pmos", w, l, ng, d, g, s, "vdd", flip=flip)
+
+
+def ntap():
+    return WellTap("ntap1", "vdd")
+
+
+def ptap():
+    return Tap("ptap1", "vss")
+
+
+def pswitch(d, g, s, flip=False):
+    return pmos("1u", "0.2u", 1, d, g, s, flip)
+
+
+def nswitch(d, g, s, flip=False):
+    return nmos("1u", "0.2u", 1, d, g, s, flip)
+
+
+def switch_row(make, tap, p1, p2, inverters):
+    """Transmission-gate halves of both refresh sets, p-side left."""
+    left = [make("r1p", p2, "outp"), make("r1p", p1, "vcm"), make("r2p", p1, "outp"), make("r2p", p2, "vcm")]
+    centre = [make("r1c", p2, "cmfb"), make("r1c", p1, "cmref")]
+    right = [make("r2n", p2, "vcm", True), make("r2n", p1, "outn", True),
+             make("r1n", p1, "vcm", True), make("r1n", p2, "outn", True)]
+    tail = [make("r2c", p2, "cmref"), make("r2c", p1, "cmfb")]
+    return [tap()] + left + [tap()] + centre + inverters + tail + [tap()] + right + [tap()]
+
+
+def opamp_block(canvas):
+    block = Block(canvas, OPAMP_PORTS, right=OPAMP_RIGHT)
+
+    # Place the output devices and replicas
+    block.row(well_row(canvas, [
+        ntap(), pmos("26u", "0.25u", 13, "outp", "x1p", "vdd"), ntap(),
+        pmos("2.3u", "0.25u", 1, "rma", "x1p", "vdd"), pmos("2.3u", "0.25u", 1, "cmref", "x1p", "rmb"), ntap(),
+        pmos("0.5u", "0.25u", 1, "vbnc", "vbp", "vdd"), pmos("1u", "0.25u", 1, "vbp", "vbp", "vdd"),
+        pmos("1u", "0.25u", 1, "vbn2", "vbp", "vdd"), ntap(),
+        pmos("2.3u", "0.25u", 1, "cmref", "x1n", "rma", True), pmos("2.3u", "0.25u", 1, "rmb", "x1n", "vdd", True),
+        ntap(), pmos("26u", "0.25u", 13, "outn", "x1n", "vdd", True), ntap(),
+    ]))
+
+    # Place the loads, cascodes and common-mode loads
+    block.row(well_row(canvas, [
+        ntap(), pmos("4u", "0.25u", 2, "a1p", "cmc", "vdd"), pmos("4u", "0.25u", 2, "x1p", "vbpc", "a1p"), ntap(),
+        pmos("1u", "0.25u", 1, "ad", "cmc", "vdd"), pmos("1u", "0.25u", 1, "cmc", "vbpc", "ad"),
+        pmos("1u", "0.25u", 1, "cmx", "vbpc", "dx", True), pmos("1u", "0.25u", 1, "dx", "cmx", "vdd", True),
+        ntap(), pmos("4u", "0.25u", 2, "x1n", "vbpc", "a1n"), pmos("4u", "0.25u", 2, "a1n", "cmc", "vdd"), ntap(),
+    ]))
+
+    # Interleave the cascode units, with the common-mode amplifier
+    cascode_p = [nmos("2u", "0.5u", 1, "x1p", "vbnc", "s1p", flip) for flip in (False, True)]
+    cascode_n = [nmos("2u", "0.5u", 1, "x1n", "vbnc", "s1n", flip) for flip in (False, True)]
+    block.row([
+        ptap(), nmos("1.2u", "1u", 1, "tc1", "ibias", "vss"), nmos("2u", "1u", 1, "cmc", "vbp", "tc1"),
+        nmos("2u", "1u", 1, "cmx", "x1p", "tc1"), ptap(),
+        cascode_p[0], cascode_n[0], cascode_n[0], cascode_p[0], ptap(),
+        cascode_n[1], cascode_p[1], cascode_p[1], cascode_n[1],
+        ptap(), nmos("2u", "1u", 1, "cmx", "x1n", "tc2", True), nmos("2u", "1u", 1, "cmc", "vbp", "tc2", True),
+        nmos("1.2u", "1u", 1, "tc2", "ibias", "vss", True), ptap(),
+    ])
+
+    # Interleave the input units between the tails
+    input_p = [nmos("2u", "1u", 1, "s1p", "inp", "tailp", flip) for flip in (False, True)]
+    input_n = [nmos("2u", "1u", 1, "s1n", "inn", "tailn", flip) for flip in (False, True)]
+    block.row([
+        ptap(), nmos("4.8u", "1u", 2, "tailp", "ibias", "vss"), ptap(),
+        input_p[0], input_n[0], input_n[0], input_p[0], ptap(),
+        input_n[1], input_p[1], input_p[1], input_n[1],
+        ptap(), nmos("4.8u", "1u", 2, "tailn", "ibias", "vss"), ptap(),
+    ])
+
+    # Lay the nulling resistors
+    block.row([Resistor("rppd", "1u", "50u", "x1p", "zp")])
+    block.row([Resistor("rppd", "1u", "50u", "x1n", "zn", mirror=True)])
+
+    # Place the Miller and sense capacitors
+    block.row([
+        Capacitor("10u", "10u", "zp", "outp"), Capacitor("4.5u", "4.5u", "cmfb", "outp"),
+        Capacitor("4.5u", "4.5u", "cmfb", "outn"), Capacitor("10u", "10u", "zn", "outn"),
+    ])
+
+    # Place the sink cascodes and bias
+    block.row([
+        ptap(), nmos("26u", "0.5u", 13, "outp", "vbn2", "kp"), ptap(),
+        nmos("4u", "1u", 2, "ibias", "ibias", "vss"), nmos("1.2u", "1u", 1, "vbpc", "ibias", "vss"),
+        nmos("1.2u", "1u", 1, "nfol", "ibias", "vss"), nmos("1u", "1u", 1, "vdd", "vcm", "nfol"), ptap(),
+        nmos("1u", "0.5u", 1, "vbnc", "vbnc", "nrep"), nmos("1u", "0.5u", 1, "vbn2", "vbn2", "nsk"),
+        nmos("2u", "0.5u", 1, "cmref", "vbn2", "krep"),
+        ptap(), nmos("26u", "0.5u", 13, "outn", "vbn2", "kn", True), ptap(),
+    ])
+
+    # Place the sinks on cmref
+    block.row([
+        ptap(), nmos("28u", "1u", 14, "kp", "cmref", "vss"), ptap(), nmos("4.7u", "1u", 2, "krep", "cmref", "vss"),
+        ptap(), nmos("28u", "1u", 14, "kn", "cmref", "vss"), ptap(),
+    ])
+
+    # Place the sinks on cmfb
+    block.row([
+        ptap(), nmos("28u", "1u", 14, "kp", "cmfb", "vss"), ptap(),
+        Mos("nmos", "0.15u", "1u", 1, "cmfb", "cmref", "cmref"),
+        ptap(), nmos("28u", "1u", 14, "kn", "cmfb", "vss"), ptap(),
+    ])
+
+    # Lay the bias and degeneration resistors
+    block.row([Resistor("rhigh", "0.5u", "36u", "nfol", "nrep"), Resistor("rhigh", "0.5u", "2.2u", "tailp", "tailn")])
+    block.row([Resistor("rhigh", "0.5u", "27u", "vbpc", "vbp"), Resistor("rhigh", "0.5u", "21u", "vss", "nsk")])
+
+    # Place the PMOS switches and phase inverters
+    block.row(well_row(canvas, switch_row(
+        pswitch, ntap, "ph1b", "ph2b",
+        [pmos("1u", "0.13u", 1, "ph1b", "ph1", "vdd"), pmos("1u", "0.13u", 1, "ph2b", "ph2", "vdd", True)])))
+
+    # Place the NMOS switches and phase inverters
+    block.row(switch_row(
+        nswitch, ptap, "ph1", "ph2",
+        [nmos("0.5u", "0.13u", 1, "ph1b", "ph1", "vss"), nmos("0.5u", "0.13u", 1, "ph2b", "ph2", "vss", True)]))
+
+    # Interleave the refresh capacitors of both sets
+    block.row([
+        Capacitor("4.5u", "4.5u", "r1c", "r1p"), Capacitor("4.5u", "4.5u", "r2c", "r2p"),
+        Capacitor("4.5u", "4.5u", "r2c", "r2n"), Capacitor("4.5u", "4.5u", "r1c", "r1n"),
+    ])
+
+    block.draw()
+    return block
+
+
+# Stage core switches
+
+# Transmission gate sizes, NMOS then PMOS, as w, l, ng
+GATES = {
+    "top": (("1.8u", "0.3u", 1), ("1.8u", "0.3u", 1)),
+    "sum": (("3u", "0.3u", 2), ("1u", "0.3u", 1)),
+    "out": (("10u", "0.25u", 4), ("20u", "0.25u", 8)),
+    "ref": (("6u", "0.25u", 2), ("6u", "0.25u", 2)),
+}
+
+# Stage core spines on the right: the n side, set B controls, phase 1, vcm, vrefn and vss
+N_SIDE = ["ta_n", "tb_n", "sa_n", "fa_n", "sb_n", "fb_n", "outn", "sumn", "vinn"]
+BOOT_N = ["xboot_n_" + node for node in ("gate", "top", "bottom", "clamp", "mid", "knee", "slow")]
+CONTROLS_B = ["b_cso", "b_cso_buf", "b_cso_bar", "b_cfo", "b_cfo_buf", "b_cfo_bar", "b_clr", "b_clr_buf",
+              "b_clr_bar", "b_rp", "b_rp_bar", "b_rc", "b_rc_bar", "b_rn", "b_rn_bar"]
+SHARED = ["ph1", "ph1_bar", "ph1e", "ph1e_buf", "ph1e_bar", "vcm", "vrefn", "vss"]
+
+# Keep b_clr_buf and b_rp_bar on the left and move a_cfo and a_cso right, so that both sides hold
+# as many spines inside the top plates and the top-plate spines mirror.
+SWITCH_RIGHT = set(N_SIDE + BOOT_N + CONTROLS_B + SHARED + ["a_cfo", "a_cso"]) - {"b_clr_buf", "b_rp_bar"}
+
+# Track order in every channel, ahead of the other nets by name
+# Put ta_n and tb_p first and tb_n and ta_p last, so that each set has one top plate at either
+# edge of a channel and both sets see the same neighbours. The vss stub keeps the p-side tops apart
+# in the channel above the array.
+SCCORE_ORDER = [
+    "ta_n", "tb_p", "vss", "sumn", "sump", "vcm", "vdd",
+    "b_clr", "b_clr_bar", "b_clr_buf", "ph1", "ph1_bar", "ph1e", "ph1e_bar", "ph1e_buf",
+    "ph2", "ph2_bar", "ph2e", "ph2e_bar", "ph2e_buf",
+    "fa_n", "fa_p", "sa_n", "sa_p", "sb_n", "sb_p", "fb_n", "fb_p",
+    "tb_n", "ta_p",
+]
+
+
+def switch_nmos(w, l, ng, d, g, s, mirror=False):
+    return Mos("nmos", w, l, ng, d, g, s, flip=mirror and ng % 2 == 1)
+
+
+def switch_pmos(w, l, ng, d, g, s, body="vdd", mirror=False):
+    return Mos("pmos", w, l, ng, d, g, s, body, flip=mirror and ng % 2 == 1)
+
+
+def taps():
+    return [WellTap("ntap1", "vdd")], [Tap("ptap1", "vss")]
+
+
+def tgate(kind, a, b, on, onb, mirror=False):
+    n, p = GATES[kind]
+    return [switch_pmos(*p, a, onb, b, mirror=mirror)], [switch_nmos(*n, a, on, b, mirror=mirror)]
+
+
+def driver(name, wn1, wp1, wn2, wp2):
+    on, onb = name + "_buf", name + "_bar"
+    upper = [switch_pmos(wp1, "0.13u", 1, onb, name, "vdd"), switch_pmos(wp2, "0.13u", 1, on, onb, "vdd")]
+    lower = [switch_nmos(wn1, "0.13u", 1, onb, name, "vss"), switch_nmos(wn2, "0.13u", 1, on, onb, "vss")]
+    return upper, lower
+
+
+def driver1(name, wn, wp):
+    onb = name + "_bar"
+    return [switch_pmos(wp, "0.13u", 1, onb, name, "vdd")], [switch_nmos(wn, "0.13u", 1, onb, name, "vss")]
+
+
+def bootswitch(instance, vin, outs, outf, mirror=False):
+    gate, top, bottom, clamp, mid, knee, slow = (
+        f"{instance}_{node}" for node in ("gate", "top", "bottom", "clamp", "mid", "knee", "slow"))
+    on, onb = "a_smp_buf", "a_smp_bar"
+
+    # Keep XM3 and XM5 in a well of their own on top
+    upper = [
+        Capacitor("10u", "10u", top, bottom),
+        WellTap("ntap1", top),
+        switch_pmos("1u", "0.13u", 1, top, gate, "vdd", top, mirror),
+        switch_pmos("2u", "0.13u", 1, gate, mid, top, top, mirror),
+        WellTap("ntap1", "vdd"),
+        switch_pmos("1u", "0.13u", 1, clamp, on, "vdd", mirror=mirror),
+        switch_pmos("0.5u", "0.13u", 1, mid, on, "vdd", mirror=mirror),
+    ]
+    lower = [
+        Tap("ptap1", "vss"),
+        switch_nmos("2u", "0.13u", 1, vin, gate, outs, mirror),
+        switch_nmos("2u", "0.13u", 1, vin, gate, outf, mirror),
+        switch_nmos("1u", "0.13u", 1, bottom, gate, vin, mirror),
+        switch_nmos("1u", "0.13u", 1, bottom, clamp, "vss", mirror),
+        switch_nmos("0.3u", "0.13u", 1, clamp, on, slow, mirror),
+        switch_nmos("0.3u", "1.5u", 1, slow, "vdd", "vss", mirror),
+        Tap("ptap1", "vss"),
+        switch_nmos("0.5u", "0.13u", 1, mid, on, bottom, mirror),
+        switch_nmos("0.5u", "0.13u", 1, mid, gate, bottom, mirror),
+        switch_nmos("1u", "0.13u", 1, knee, onb, bottom, mirror),
+        switch_nmos("1u", "0.13u", 1, gate, "vdd", knee, mirror),
+    ]
+    return upper, lower
+
+
+def bank_half(bank, side, mirror):
+    sample, feedback, out = f"s{bank}_{side}", f"f{bank}_{side}", "out" + side
+    plus, minus = ("vrefp", "vrefn") if side == "p" else ("vrefn", "vrefp")
+    control = {name: (f"{bank}_{name}_buf", f"{bank}_{name}_bar") for name in ("cso", "cfo")}
+    control.update({name: (f"{bank}_{name}", f"{bank}_{name}_bar") for name in ("rp", "rc", "rn")})
+    return [
+        taps(),
+        tgate("out", sample, out, *control["cso"], mirror),
+        tgate("out", feedback, out, *control["cfo"], mirror),
+        taps(),
+        tgate("ref", sample, plus, *control["rp"], mirror),
+        tgate("ref", sample, "vcm", *control["rc"], mirror),
+        tgate("ref", sample, minus, *control["rn"], mirror),
+    ]
+
+
+def bank_centre(bank):
+    return [
+        taps(),
+        driver(bank + "_cso", "1u", "2u", "1u", "2u"),
+        driver(bank + "_cfo", "1u", "2u", "1u", "2u"),
+        driver1(bank + "_rp", "1u", "2u"),
+        driver1(bank + "_rc", "1u", "2u"),
+        driver1(bank + "_rn", "1u", "2u"),
+        taps(),
+    ]
+
+
+def top_half(side, mirror):
+    return [
+        taps(),
+        tgate("sum", "ta_" + side, "sum" + side, "ph2", "ph2_bar", mirror),
+        tgate("sum", "tb_" + side, "sum" + side, "ph1", "ph1_bar", mirror),
+        tgate("top", "ta_" + side, "vcm", "ph1e_buf", "ph1e_bar", mirror),
+        tgate("top", "tb_" + side, "vcm", "ph2e_buf", "ph2e_bar", mirror),
+        taps(),
+        tgate("ref", "sb_" + side, "vcm", "b_clr_buf", "b_clr_bar", mirror),
+        tgate("ref", "fb_" + side, "vcm", "b_clr_buf", "b_clr_bar", mirror),
+    ]
+
+
+def top_centre():
+    return [
+        taps(),
+        driver("ph1e", "1u", "2u", "2u", "4u"),
+        driver1("ph2", "0.5u", "1u"),
+        driver("b_clr", "1u", "2u", "2u", "4u"),
+        driver1("ph1", "0.5u", "1u"),
+        driver("ph2e", "1u", "2u", "2u", "4u"),
+        taps(),
+    ]
+
+
+def pair(left, centre, right):
+    """A PMOS row over an NMOS row, with the n half mirroring the p half."""
+    rows = []
+    for level in (0, 1):
+        devices = [device for group in left + centre for device in group[level]]
+        devices += [device for group in right for device in group[level]][::-1]
+        rows.append(devices)
+
+    # Make every tap full height, since a merged well takes the height of its first device.
+    # Keep a tap at the end of a well 1 um in, or its nBuLay notches the one generated from the well.
+    upper = rows[0]
+    for index, device in enumerate(upper):
+        if isinstance(device, WellTap):
+            before = upper[index - 1].well if index > 0 else None
+            after = upper[index + 1].well if index + 1 < len(upper) else None
+            device.row = upper
+            device.inset = (0.0 if before == device.well else 1.0, 0.0 if after == device.well else 1.0)
+    return rows
+
+
+def switch_rows():
+    rows = []
+
+    # Bootstrapped input switches and their driver
+    rows += pair([bootswitch("xboot_p", "vinp", "sa_p", "fa_p")],
+                 [taps(), driver("a_smp", "0.5u", "1u", "1u", "2u"), taps()],
+                 [bootswitch("xboot_n", "vinn", "sa_n", "fa_n", mirror=True)])
+
+    # Bottom-plate switches of set A, then set B drawn alike
+    for bank in ("a", "b"):
+        rows += pair(bank_half(bank, "p", False), bank_centre(bank), bank_half(bank, "n", True))
+
+    # Top-plate switches of both sets, with the clear switches and phase drivers
+    rows += pair(top_half("p", False), top_centre(), top_half("n", True))
+    return rows, SWITCH_RIGHT
+
+
+# Stage core capacitor array
+
+UNIT = "6u"
+BAR = 0.62
+
+# Core units, top row first, by their schematic instances
+# Give each row the tops of one side only, p in the outer rows and n in the inner ones. Each top
+# plate then has a track in two core channels instead of four, and no p-side track runs beside
+# an n-side one across the array.
+PATTERN = [
+    ["XCA_SP1", "XCA_FP1", "XCB_SP1", "XCB_FP1"],
+    ["XCB_SN1", "XCB_FN1", "XCA_FN1", "XCA_SN1"],
+    ["XCA_SN2", "XCA_FN2", "XCB_FN2", "XCB_SN2"],
+    ["XCB_FP2", "XCB_SP2", "XCA_FP2", "XCA_SP2"],
+]
+
+# Plates of each unit, top first
+PLATES = {
+    "XCA_SP1": ("ta_p", "sa_p"), "XCA_SP2": ("ta_p", "sa_p"),
+    "XCA_FP1": ("ta_p", "fa_p"), "XCA_FP2": ("ta_p", "fa_p"),
+    "XCA_SN1": ("ta_n", "sa_n"), "XCA_SN2": ("ta_n", "sa_n"),
+    "XCA_FN1": ("ta_n", "fa_n"), "XCA_FN2": ("ta_n", "fa_n"),
+    "XCB_SP1": ("tb_p", "sb_p"), "XCB_SP2": ("tb_p", "sb_p"),
+    "XCB_FP1": ("tb_p", "fb_p"), "XCB_FP2": ("tb_p", "fb_p"),
+    "XCB_SN1": ("tb_n", "sb_n"), "XCB_SN2": ("tb_n", "sb_n"),
+    "XCB_FN1": ("tb_n", "fb_n"), "XCB_FN2": ("tb_n", "fb_n"),
+}
+
+# n-side tops on the right
+ARRAY_RIGHT = {"ta_n", "tb_n"}
+
+
+# Dummies beside the core take no track, because a vss track would run beside
+# a top plate across the whole channel and load one set alone. They reach vss
+# on a Metal5 bar down their column instead. The top and bottom rows still
+# leave a short vss stub at the spine in the channel next to the core, because
+# the engine counts both plates of every Capacitor.
+class Dummy(Capacitor):
+    """Unit with both plates on vss, joined to its channel above, below or neither."""
+
+    def __init__(self, joins, column=None):
+        super().__init__(UNIT, UNIT, "vss", "vss")
+        self.joins = joins
+        self.column = column
+
+    def draw(self, canvas, x, y):
+        bottom, top = super().draw(canvas, x, y)
+
+        # Short the top plate to the bottom plate
+        canvas.box("Metal5", bottom.x - BAR / 2, bottom.y, bottom.x + BAR / 2, top.y)
+
+        # Bar up to the spur of the dummy above, which the engine has drawn already
+        if self.column is not None:
+            above = self.column.get(round(bottom.x, 3))
+            if above is not None:
+                canvas.box("Metal5", top.x - BAR / 2, top.y, top.x + BAR / 2, above)
+            self.column[round(bottom.x, 3)] = bottom.y
+
+        # Join the outer rows to their channel
+        if self.joins is None:
+            return []
+        return [top] if self.joins == "up" else [bottom]
+
+
+class SideDummy(Device):
+    """Dummy that the engine routes nothing to, so vss stays out of the core channels."""
+
+    def __init__(self, column):
+        self.unit = Dummy(None, column)
+
+    def draw(self, canvas, x, y):
+        return self.unit.draw(canvas, x, y)
+
+    def size(self, canvas):
+        return self.unit.size(canvas)
+
+
+def check_pattern():
+    """Stop on a pattern that breaks the centroids or the channel balance."""
+    size = len(PATTERN)
+    units = [name for row in PATTERN for name in row]
+    if sorted(units) != sorted(PLATES):
+        raise ValueError("array: the pattern must hold every unit exactly once")
+    for r, row in enumerate(PATTERN):
+        for c, name in enumerate(row):
+            # Mirror every unit through the centre, so each capacitor's centroid is the array's
+            twin = PATTERN[size - 1 - r][size - 1 - c]
+            if twin[:-1] != name[:-1] or twin == name:
+                raise ValueError(f"array: {name} at row {r}, column {c} has no mirrored twin")
+
+        # Match top-plate units of A and B in each channel
+        tops = [PLATES[name][0] for name in row]
+        for side in ("p", "n"):
+            if tops.count(f"ta_{side}") != tops.count(f"tb_{side}"):
+                raise ValueError(f"array: row {r} routes set A and set B {side}-side tops unequally")
+
+
+def array_rows():
+    check_pattern()
+    width = len(PATTERN[0]) + 2
+    column = {}
+
+    # Ring the core with dummies, tied to vss in the outer channels only
+    edges = (0, width - 1)
+    rows = [[Dummy("up", column if index in edges else None) for index in range(width)]]
+    for names in PATTERN:
+        core = [Capacitor(UNIT, UNIT, *PLATES[name]) for name in names]
+        rows.append([SideDummy(column), *core, SideDummy(column)])
+    rows.append([Dummy("down", column if index in edges else None) for index in range(width)])
+    return rows, set(ARRAY_RIGHT)
+
+
+# Stage core
+
 SCCORE_PORTS = ["vinp", "vinn", "sump", "sumn", "outp", "outn", "vrefp", "vrefn", "vcm", "ph1", "ph2",
                 "ph1e", "ph2e", "a_smp", "a_cso", "a_cfo", "a_rp", "a_rc", "a_rn", "b_cso", "b_cfo",
                 "b_clr", "b_rp", "b_rc", "b_rn", "vdd", "vss"]
 
 
 def sccore_block(canvas):
-    from sccore_array import array_rows
-    from sccore_switches import ORDER, switch_rows
-
     switches, switch_right = switch_rows()
     array, array_right = array_rows()
-    block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=ORDER)
+    block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=SCCORE_ORDER)
     for devices in switches + array:
         block.row(devices)
     block.draw()
@@ -526,8 +1005,6 @@ def sccore_block(canvas):
 
 
 def main(folder):
-    from opamp_part import opamp_block
-
     canvas = Canvas(new_layout(), "opamp")
     opamp_block(canvas)
     write(canvas, os.path.join(folder, "opamp.gds"))
@@ -540,6 +1017,4 @@ def main(folder):
 if __name__ == "__main__":
     if len(sys.argv) != 2:
         raise SystemExit("usage: stage.py OUTPUT_FOLDER")
-    sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-    import stage
-    stage.main(sys.argv[1])
+    main(sys.argv[1])
