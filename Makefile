@@ -58,7 +58,7 @@ lint:
 # Follow the deck's progress lines while signoff runs it, because the run takes many minutes
 SIM_RUN := build/signoff/nerpipe.sim.converter/spec/converter/tt
 
-sim: setup cosim
+sim: setup cosim extracted
 	@echo "sim: whole converter at tt, 16 held inputs, 8.7 us of simulated time"
 	@signoff sim signoff/nerpipe.toml converter --corner tt > build/sim.log 2>&1 & job=$$!; \
 	shown=""; \

@@ -169,8 +169,36 @@ The figures measured against the specification, with the run that made each, are
    * - comparator offset sigma, six samples
      - 9.7 mV (upper), 6.7 mV (lower), 2.5 mV (last)
      - benches/block/comparator_threshold.sp
-   * - top-plate parasitic of each set
-     - 41.0 fF, equal on A and B, before the top-plate switch was narrowed (not rerun)
-     - benches/block/sccore_switches.sp
+   * - wiring on the top plates of set A and set B, extracted
+     - 84.75 fF and 84.32 fF (both sides of each set), 0.43 fF apart
+     - ``python3 -m nerpipe.plates`` on the extracted stage core (``signoff run signoff/sccore.toml``)
 
-The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of the earlier converter-level matching run (schematic, before the top-plate switch was narrowed) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns; the stage bench with known digits has not been read for it yet. No area is reported until the stage is drawn.
+The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of the earlier converter-level matching run (schematic, before the top-plate switch was narrowed) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns; the stage bench with known digits has not been read for it yet.
+
+Layout
+------
+
+The opamp and the stage core are drawn by one script, layout/stage.py, from the kit's PCells. Devices stand in rows, and every net runs on a Metal3 track in each channel between rows that it uses, with Metal2 drops from the sources and drains below, Metal4 drops from the gates and top plates above, and Metal4 spines at the sides where a net spans several channels. The p-side half of each block is on the left and the n-side half mirrors it on the right. The input pair and its cascodes are single-finger units in common-centroid order, and the sixteen capacitor units of sets A and B form a 4x4 common-centroid array inside a ring of dummy units, each capacitor's two units mirrored through the centre. Both cells pass the kit's DRC with no error and match their schematics in LVS (``signoff run signoff/opamp.toml`` and ``signoff run signoff/sccore.toml``). The benches simulate Magic's capacitance extraction of both cells, with the fingers of each transistor joined. The comparators, refsel and clockgen are not drawn and are simulated from their schematics with estimated wire loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Area
+     - Width x height
+   * - opamp
+     - 10,253 um2
+     - 78.8 x 130.1 um
+   * - sccore
+     - 26,203 um2
+     - 117 x 224 um
+
+The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of those runs. The logic's area comes with the OpenROAD flow, which is not built yet.
+
+.. figure:: layout_opamp.png
+
+   Opamp, drawn from build/layout/opamp.gds by layout/render.py (``make pictures``).
+
+.. figure:: layout_sccore.png
+
+   Stage core, with the switch rows above the capacitor array, drawn the same way.

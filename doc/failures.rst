@@ -179,3 +179,18 @@ Matching bench started with uic
 
 Set controls on the phase edges
    Moving the set controls and DAC selects of the matching bench onto the main phase edges, without the 0.2 ns lag that the clock generator's gates give them, cut a nominal run from 15,765 to 13,913 Newton iterations, but set B's fit residual grew from 0.076 to 0.389 mV in the two phases with digit +1, which run while set A samples the pixel. The bench keeps the lag of the clock generator.
+
+Layout
+------
+
+Phase margin of 59.7 deg on the first extracted opamp
+   The stability bench at ff_hot, with the first extracted opamp and the schematic stage core, gave 59.7 deg in the hold configuration against 66.5 deg on the schematic. The first-stage outputs carried 34 and 44 fF of wiring in place of the 4 fF estimated, and the outputs 53 and 48 fF, because the nulling resistors and the Miller capacitors sat at the far end of the block from the output stage, so the tracks of x1p, x1n, outp and outn spanned nearly its whole height. The resistors and the Miller capacitors now lie between the input pair and the sink rows, which gave 60.6 deg. With the extracted stage core as well, whose top-plate wiring lowers the feedback factor, the margin is 63.1 deg (``signoff sim signoff/nerpipe.toml stability --corner ff_hot``).
+
+Top plates of set A 6.8 fF above set B
+   The first whole stage core gave 126.3 fF of wiring on set A's top plates against 119.5 fF on set B's, over the 5 fF of the own row top_plate_match. The layout script ordered each channel's tracks by name, so ta_p ran beside sump and a bottom plate of set B, while tb_p ran beside vss and vcm. The channels now take an explicit track order, with one top plate of each set at either edge, and the array holds the p-side capacitors in its outer rows and the n-side ones in its inner rows, so each top plate has tracks in two channels instead of four. Set A reads 84.75 fF and set B 84.32 fF, and each top plate carries a third less.
+
+Extracted netlists twice as slow
+   opamp_gain at ff_hot took 43 s on the extracted opamp against 21 s on the schematic, with 24,546 Newton iterations against 21,215. Magic extracts every finger as a device of its own, so the opamp had 206 devices in place of 86. The project now joins parallel fingers into one device with ng set (nerpipe/fingers.py) and simulates that netlist through the configurations' ``extracted`` key. It matches the schematic in LVS, keeps every wiring capacitor, and ran opamp_gain in 16.6 s with the same count.
+
+Notched wells and short strips in the first layouts
+   The first rows failed DRC on NW.b, where a merged well took the height of its first device and taller PMOS wells stood out 0.6 um apart, and on M1.d, where a strip of a 0.15 um or 0.3 um wide transistor had 0.063 um2 of Metal1. A tap at the start of each run of wells now takes the row's height, set 1 um in at the end of a well so that its buried layer does not notch the one that the deck generates, and short strips are lengthened to 0.45 um.

@@ -12,6 +12,7 @@ def render(gds, png, width=900, height=700):
     view = lay.LayoutView()
     view.load_layout(gds, True)
     view.load_layer_props(PROPERTIES)
+    view.set_config("text-visible", "false")
     view.max_hier()
     view.zoom_fit()
     view.save_image(png, width, height)

@@ -24,6 +24,8 @@ WIRE = 0.22                # drops and tracks, 0.015 over each via side
 PAD = 0.38                 # landing pads, above the 0.144 um2 minimum area
 TRACK_PITCH = 0.5          # tracks 0.28 apart, above the 0.21 spacing
 SPINE_PITCH = 0.6
+GUARD_PITCH = 2.0          # guard and guarded spines, for less coupling over their length
+GUARD_TRACK_PITCH = 1.0
 CHANNEL_MARGIN = 0.6       # first track to the nearest device
 DEVICE_GAP = 0.6
 WELL_GAP = 2.0             # wells on different nets, above the 1.8 um spacing
@@ -357,20 +359,57 @@ class Block:
     channel that it uses. A net in several channels, or a port, also has a
     Metal4 spine on its side of the block, left or right. Spines are ordered
     outwards by name, tracks downwards by order and then by name.
+
+    Guarded nets, such as the summing nodes, keep other signals off their
+    wiring. Their tracks lead each channel between a track of the first guard
+    net above and one of the second below, both as long as the guarded tracks,
+    and their spines are the outermost, each side's guard spine inside them.
     """
 
-    def __init__(self, canvas, ports, right=(), order=()):
+    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None):
         self.canvas = canvas
         self.ports = list(ports)
         self.right = set(right)
-        self.order = list(order)
         self.rows = []
+        self.guarded = list(guarded)
+        self.guards = guards
+        lead = [guards[0], *self.guarded, guards[1]] if guards else []
+        self.order = lead + [net for net in order if net not in lead]
 
     def rank(self, net):
         """Tracks of nets in order come first, in that order, then the rest by name."""
         if net in self.order:
             return (self.order.index(net), net)
         return (len(self.order), net)
+
+    def depths(self, nets):
+        """Depth of each track of a channel below its first.
+
+        Tracks next to a guarded one sit twice as far apart, for less coupling.
+        """
+        ordered = sorted(nets, key=self.rank)
+        depth = {}
+        for index, net in enumerate(ordered):
+            if index == 0:
+                depth[net] = 0.0
+                continue
+            above = ordered[index - 1]
+            near = above in self.guarded or net in self.guarded
+            depth[net] = depth[above] + (GUARD_TRACK_PITCH if near else TRACK_PITCH)
+        return depth
+
+    def on_right(self, net):
+        if self.guards and net in self.guards:
+            return net == self.guards[1]
+        return net in self.right
+
+    def spine_rank(self, net):
+        """Spines go outwards by name, then the guard, then the guarded nets outermost."""
+        if net in self.guarded:
+            return (2, self.guarded.index(net), net)
+        if self.guards and net in self.guards:
+            return (1, 0, net)
+        return (0, 0, net)
 
     def row(self, devices):
         self.rows.append(devices)
@@ -395,7 +434,10 @@ class Block:
             for device in devices:
                 for net, up in device_nets(device):
                     channel_nets[index if up else index + 1].add(net)
-        heights = [2 * CHANNEL_MARGIN + TRACK_PITCH * max(0, len(nets) - 1) for nets in channel_nets]
+        guarded_channels = [index for index, nets in enumerate(channel_nets) if nets & set(self.guarded)]
+        for index in guarded_channels:
+            channel_nets[index].update(self.guards)
+        heights = [2 * CHANNEL_MARGIN + max(self.depths(nets).values(), default=0.0) for nets in channel_nets]
 
         # Stack rows downwards below their channels
         y = 0.0
@@ -434,25 +476,23 @@ class Block:
         channel_y = []
         for index, nets in enumerate(channel_nets):
             top = 0.0 if index == 0 else row_origin[index - 1]
-            ordered = sorted(nets, key=self.rank)
-            for k, net in enumerate(ordered):
-                tracks[(index, net)] = top - CHANNEL_MARGIN - k * TRACK_PITCH
+            for net, depth in self.depths(nets).items():
+                tracks[(index, net)] = top - CHANNEL_MARGIN - depth
             channel_y.append(top)
 
         # Spines for nets in several channels and for ports
         uses = {}
         for (channel, net) in tracks:
             uses.setdefault(net, []).append(channel)
-        spined = sorted(net for net in uses if len(uses[net]) > 1 or net in self.ports)
+        spined = sorted((net for net in uses if len(uses[net]) > 1 or net in self.ports), key=self.spine_rank)
         spine_x = {}
-        left_count = right_count = 0
+        offsets = {False: [], True: []}
         for net in spined:
-            if net in self.right:
-                spine_x[net] = half + 1.0 + right_count * SPINE_PITCH
-                right_count += 1
-            else:
-                spine_x[net] = -half - 1.0 - left_count * SPINE_PITCH
-                left_count += 1
+            side = self.on_right(net)
+            column = offsets[side]
+            pitch = GUARD_PITCH if self.spine_rank(net)[0] else SPINE_PITCH
+            column.append(column[-1] + pitch if column else half + 1.0)
+            spine_x[net] = column[-1] if side else -column[-1]
 
         # Draw drops
         reach = {}
@@ -467,6 +507,18 @@ class Block:
                 canvas.square("Via2", x, track, VIA)
             low, high = reach.get((channel, terminal.net), (x, x))
             reach[(channel, terminal.net)] = (min(low, x), max(high, x))
+
+        # Run the guard tracks along the guarded ones
+        for index in guarded_channels:
+            ends = []
+            for net in self.guarded:
+                if (index, net) in tracks:
+                    ends += list(reach.get((index, net), ()))
+                    if net in spine_x:
+                        ends.append(spine_x[net])
+            for net in self.guards:
+                low, high = reach.get((index, net), (min(ends), max(ends)))
+                reach[(index, net)] = (min(low, *ends), max(high, *ends))
 
         # Draw tracks, out to the spine where there is one, and name each net once
         named = set()
@@ -487,6 +539,9 @@ class Block:
         # Draw spines and port labels
         for net, xs in spine_x.items():
             ys = [tracks[(channel, net)] for channel in uses[net]]
+            if self.guards and net in self.guards:
+                ys += [tracks[(channel, other)] for other in self.guarded if other in spine_x
+                       and self.on_right(other) == self.on_right(net) for channel in uses[other]]
             low, high = min(ys) - 0.4, max(ys) + 0.4
             canvas.box("Metal4", xs - WIRE / 2, low, xs + WIRE / 2, high)
             if net in self.ports:
@@ -711,16 +766,17 @@ SHARED = ["ph1", "ph1_bar", "ph1e", "ph1e_buf", "ph1e_bar", "vcm", "vrefn", "vss
 # as many spines inside the top plates and the top-plate spines mirror.
 SWITCH_RIGHT = set(N_SIDE + BOOT_N + CONTROLS_B + SHARED + ["a_cfo", "a_cso"]) - {"b_clr_buf", "b_rp_bar"}
 
-# Track order in every channel, ahead of the other nets by name
-# Put ta_n and tb_p first and tb_n and ta_p last, so that each set has one top plate at either
-# edge of a channel and both sets see the same neighbours. The vss stub keeps the p-side tops apart
-# in the channel above the array.
+# Keep the top plates and summing nodes between a vcm and a vss track in every channel, and their
+# spines outermost, because a femtofarad from a bottom plate or an output acts as feedback capacitance
+SCCORE_GUARDED = ["ta_p", "tb_p", "ta_n", "tb_n", "sump", "sumn"]
+SCCORE_GUARDS = ("vcm", "vss")
+
+# Track order in every channel below the guarded tracks, ahead of the other nets by name
+# Put the bottom plates last, furthest from the guarded tracks.
 SCCORE_ORDER = [
-    "ta_n", "tb_p", "vss", "sumn", "sump", "vcm", "vdd",
-    "b_clr", "b_clr_bar", "b_clr_buf", "ph1", "ph1_bar", "ph1e", "ph1e_bar", "ph1e_buf",
+    "vdd", "b_clr", "b_clr_bar", "b_clr_buf", "ph1", "ph1_bar", "ph1e", "ph1e_bar", "ph1e_buf",
     "ph2", "ph2_bar", "ph2e", "ph2e_bar", "ph2e_buf",
     "fa_n", "fa_p", "sa_n", "sa_p", "sb_n", "sb_p", "fb_n", "fb_p",
-    "tb_n", "ta_p",
 ]
 
 
@@ -997,7 +1053,8 @@ SCCORE_PORTS = ["vinp", "vinn", "sump", "sumn", "outp", "outn", "vrefp", "vrefn"
 def sccore_block(canvas):
     switches, switch_right = switch_rows()
     array, array_right = array_rows()
-    block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=SCCORE_ORDER)
+    block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=SCCORE_ORDER,
+                  guarded=SCCORE_GUARDED, guards=SCCORE_GUARDS)
     for devices in switches + array:
         block.row(devices)
     block.draw()

@@ -81,7 +81,8 @@ make check    # the tests, then signoff run on every configuration in signoff/, 
 | ngspice 45 with XSPICE and d_cosim | every bench |
 | Verilator and g++ | the logic in d_cosim (`ngspice vlnggen`) |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
-| `signoff` | sign-off of every configuration in signoff/ |
+| `signoff` | sign-off of every configuration in signoff/, with the kit's KLayout DRC deck, Magic and netgen for the drawn cells |
+| KLayout's Python module (`klayout`, under `$PYTHON_EXE`) | the layout script and its pictures |
 | Python 3 with venv | measurement code and its tests (numpy and pytest are installed into build/venv) |
 
 `signoff run signoff/nerpipe.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), each with its reason. While designing, `signoff sim signoff/nerpipe.toml BENCH --corner tt` runs one bench at one corner.
@@ -92,7 +93,8 @@ make check    # the tests, then signoff run on every configuration in signoff/, 
 |---|---|
 | cells/ | one SPICE subcircuit a block; stage.spice and nerpipe.spice are the levels above |
 | rtl/ | sequencer and correction logic, and its d_cosim wrapper |
+| layout/ | the script that draws the opamp and the stage core (`make layout`), the pictures' script (`make pictures`) and the extraction settings |
 | benches/ | ngspice decks judged by signoff, and block-alone decks under benches/block/ |
 | nerpipe/ | measurement code run after the decks |
 | tests/ | tests of the measurement code |
-| signoff/ | the locked limits, the configuration and the pending list |
+| signoff/ | the locked limits, the configurations and the pending list |
