@@ -566,10 +566,7 @@ def separate_wells(devices):
 def device_nets(device):
     if isinstance(device, Mos):
         d, g, s = device.nets
-        nets = [(g, True), (s, False)]
-        if int(device.params["ng"]) >= 1:
-            nets.append((d, False))
-        return nets
+        return [(g, True), (s, False), (d, False)]
     if isinstance(device, Tap):
         return [(device.net, False)]
     if isinstance(device, Resistor):
@@ -596,8 +593,9 @@ def write(canvas, path):
 
 OPAMP_PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "ph1", "ph2", "vdd", "vss"]
 
+# Shared nets alternate sides in name order, so that mirrored pairs sit at equal or neighbouring places
 OPAMP_RIGHT = ["inn", "outn", "x1n", "a1n", "s1n", "tailn", "kn", "zn", "r1n", "r2n", "rmb", "tc2",
-         "cmfb", "cmx", "krep", "nrep", "ph1", "ph2", "r1c", "vbn2", "vbp", "vcm", "vss"]
+               "cmfb", "cmx", "krep", "nrep", "ph1", "ph2", "r1c", "vbn2", "vbp", "vcm", "vss"]
 
 
 def well_row(canvas, devices):
