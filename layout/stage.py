@@ -297,16 +297,25 @@ class Capacitor(Device):
 
     The top plate leaves the MIM on a TopMetal1 strap to a Metal5 island above
     the bottom plate, so its drop never crosses the bottom plate's Metal5.
+    stagger moves the top terminal right and the bottom one left of the
+    centre, so that the drops of units stacked in a column never run side by
+    side. flip turns the unit upside down, top plate dropped and bottom plate
+    lifted, so that in a channel under guarded top-plate tracks neither kind
+    of drop crosses the other's tracks.
     """
 
     STRAP = 1.64
     SPUR = 1.2
 
-    def __init__(self, w, l, top, bottom):
+    def __init__(self, w, l, top, bottom, stagger=0.0, flip=False):
         self.params = {"w": w, "l": l}
         self.nets = (top, bottom)
+        self.stagger = stagger
+        self.flip = flip
 
     def draw(self, canvas, x, y):
+        if self.flip:
+            return self.draw_flipped(canvas, x, y)
         cell = canvas.pcell("cmim", self.params)
         plate = shapes_of(canvas.layout, cell, "Metal5")[0]
         mim = shapes_of(canvas.layout, cell, "TopMetal1")[0]
@@ -316,21 +325,49 @@ class Capacitor(Device):
         terminals = []
 
         # Drop the bottom plate from a spur below it
+        bottom_x = centre - self.stagger
         bottom_y = y + 0.4
-        canvas.box("Metal5", centre - 0.3, y + 0.1, centre + 0.3, oy + plate[1] + 0.01)
-        down_stack(canvas, centre, bottom_y, "Metal5")
-        terminals.append(Terminal(self.nets[1], centre, bottom_y, False))
+        canvas.box("Metal5", bottom_x - 0.3, y + 0.1, bottom_x + 0.3, oy + plate[1] + 0.01)
+        down_stack(canvas, bottom_x, bottom_y, "Metal5")
+        terminals.append(Terminal(self.nets[1], bottom_x, bottom_y, False))
 
         # Lift the top plate over the bottom plate's edge
+        top_x = centre + self.stagger
         island_y = oy + plate[3] + 0.5 + 0.31
-        canvas.box("TopMetal1", centre - self.STRAP / 2, oy + mim[3] - 0.5,
-                   centre + self.STRAP / 2, island_y + 0.21 + 0.42)
-        canvas.square("TopVia1", centre, island_y, 0.42)
-        canvas.square("Metal5", centre, island_y, 0.62)
-        canvas.square("Via4", centre, island_y, VIA)
-        canvas.square("Metal4", centre, island_y, PAD)
-        terminals.append(Terminal(self.nets[0], centre, island_y, True))
+        canvas.box("TopMetal1", top_x - self.STRAP / 2, oy + mim[3] - 0.5,
+                   top_x + self.STRAP / 2, island_y + 0.21 + 0.42)
+        canvas.square("TopVia1", top_x, island_y, 0.42)
+        canvas.square("Metal5", top_x, island_y, 0.62)
+        canvas.square("Via4", top_x, island_y, VIA)
+        canvas.square("Metal4", top_x, island_y, PAD)
+        terminals.append(Terminal(self.nets[0], top_x, island_y, True))
         return terminals
+
+    def draw_flipped(self, canvas, x, y):
+        cell = canvas.pcell("cmim", self.params)
+        plate = shapes_of(canvas.layout, cell, "Metal5")[0]
+        mim = shapes_of(canvas.layout, cell, "TopMetal1")[0]
+        height = self.size(canvas)[1]
+        ox, oy = x - plate[0], y + height - self.SPUR - plate[3]
+        canvas.place(cell, ox, oy)
+        centre = ox + (mim[0] + mim[2]) / 2
+
+        # Lift the bottom plate from a spur above it
+        bottom_x = centre - self.stagger
+        bottom_y = y + height - 0.4
+        canvas.box("Metal5", bottom_x - 0.3, oy + plate[3] - 0.01, bottom_x + 0.3, y + height - 0.1)
+        canvas.square("Via4", bottom_x, bottom_y, VIA)
+        canvas.square("Metal4", bottom_x, bottom_y, PAD)
+
+        # Drop the top plate under the bottom plate's edge
+        top_x = centre + self.stagger
+        island_y = oy + plate[1] - 0.5 - 0.31
+        canvas.box("TopMetal1", top_x - self.STRAP / 2, island_y - 0.21 - 0.42,
+                   top_x + self.STRAP / 2, oy + mim[1] + 0.5)
+        canvas.square("TopVia1", top_x, island_y, 0.42)
+        canvas.square("Metal5", top_x, island_y, 0.62)
+        down_stack(canvas, top_x, island_y, "Metal5")
+        return [Terminal(self.nets[1], bottom_x, bottom_y, True), Terminal(self.nets[0], top_x, island_y, False)]
 
     def size(self, canvas):
         cell = canvas.pcell("cmim", self.params)
@@ -572,7 +609,7 @@ def device_nets(device):
     if isinstance(device, Resistor):
         return [(device.nets[0], False), (device.nets[1], True)]
     if isinstance(device, Capacitor):
-        return [(device.nets[1], False), (device.nets[0], True)]
+        return [(device.nets[1], device.flip), (device.nets[0], not device.flip)]
     return []
 
 
@@ -933,6 +970,7 @@ def switch_rows():
 
 UNIT = "6u"
 BAR = 0.62
+STAGGER = 1.5              # top and bottom drops of a column 3 um apart
 
 # Core units, top row first, by their schematic instances
 # Give each row the tops of one side only, p in the outer rows and n in the inner ones. Each top
@@ -1035,7 +1073,7 @@ def array_rows():
     edges = (0, width - 1)
     rows = [[Dummy("up", column if index in edges else None) for index in range(width)]]
     for names in PATTERN:
-        core = [Capacitor(UNIT, UNIT, *PLATES[name]) for name in names]
+        core = [Capacitor(UNIT, UNIT, *PLATES[name], stagger=STAGGER, flip=True) for name in names]
         rows.append([SideDummy(column), *core, SideDummy(column)])
     rows.append([Dummy("down", column if index in edges else None) for index in range(width)])
     return rows, set(ARRAY_RIGHT)
