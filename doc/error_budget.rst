@@ -1,7 +1,7 @@
 Error budget
 ============
 
-The budgets below are the design targets of each block. The column of simulated figures names the run that made each figure. Every simulated figure comes from the schematic (transistors, junction areas from the kit, estimated wire loads); no layout has been extracted yet.
+The budgets below are the design targets of each block. Each simulated figure names the run that made it and says whether it comes from the schematic (transistors, junction areas from the kit, estimated wire loads) or from the extracted layout of the opamp and the stage core (Magic's capacitance extraction, with the comparators, refsel and clockgen still schematic).
 
 Capacitors and noise
 --------------------
@@ -89,3 +89,47 @@ Offset difference of the sets
 -----------------------------
 
 The budget of 1.0 mV sigma, input-referred, is split into 0.3 mV of top-plate charge-injection mismatch, 0.1 mV of opamp offset times the difference in noise gain of the sets (top-plate parasitics of A and B equal within 5 fF) and 0.1 mV of kickback. The sccore block bench gives a top-plate parasitic of 41.0 fF on both sets at tt, and an A-B injection difference of 0.23 mV sigma at the output over three mismatch samples.
+
+Parasitics of the drawn stage
+-----------------------------
+
+The figures below are read from the extracted netlists of the opamp and the stage core that ``make extracted`` writes, as the sum of the wiring capacitance from each net to every other net (``python3 -m nerpipe.plates`` for the top plates). They are the same at every corner, and the schematic's estimates stand beside them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Schematic estimate
+     - Extracted
+   * - top plate of set A, p and n side
+     - 4 fF each
+     - 42.3 and 38.9 fF
+   * - top plate of set B, p and n side
+     - 4 fF each
+     - 41.2 and 40.4 fF
+   * - both top plates of set A against set B
+     - equal within 5 fF
+     - 81.19 and 81.58 fF, 0.40 fF apart
+   * - top plate to the other set's bottom plates
+     - none
+     - at most 0.16 fF from one bottom plate, 0.25 fF from all
+   * - summing node in the stage core, p and n side
+     - 6 fF each
+     - 12.6 and 16.2 fF
+   * - opamp input, p and n side
+     - none
+     - 12.6 and 13.3 fF
+   * - stage output in the stage core, p and n side
+     - 10 fF each
+     - 85.8 and 82.6 fF
+   * - opamp output, p and n side
+     - 8 fF each
+     - 54.1 and 47.1 fF
+   * - first-stage output of the opamp, p and n side
+     - 4 fF each
+     - 29.5 and 40.1 fF
+   * - bottom plates of the sampling capacitors
+     - 7 fF each
+     - 93 to 109 fF
+
+The top plates and the summing nodes run between a vcm and a vss track in every channel, and their spines are the outermost at 2 um pitch. A femtofarad from another set's bottom plate, or from an output, to a top plate acts as feedback capacitance and lowers the stage gain by about 0.45 %, so these couplings are kept below 0.3 fF. The array units are drawn upside down, top plate dropped and bottom plate lifted, so that in a channel neither kind of drop crosses the other kind's tracks. The wiring of the top plate, the summing node and the opamp input, about 67 fF a side against the 10 fF estimated, lowers the feedback factor in the amplify phase from the 0.41 of the budget to about 0.34, which slows the linear settling by the same ratio.

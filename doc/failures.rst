@@ -189,6 +189,9 @@ Phase margin of 59.7 deg on the first extracted opamp
 Top plates of set A 6.8 fF above set B
    The first whole stage core gave 126.3 fF of wiring on set A's top plates against 119.5 fF on set B's, over the 5 fF of the own row top_plate_match. The layout script ordered each channel's tracks by name, so ta_p ran beside sump and a bottom plate of set B, while tb_p ran beside vss and vcm. The channels now take an explicit track order, with one top plate of each set at either edge, and the array holds the p-side capacitors in its outer rows and the n-side ones in its inner rows, so each top plate has tracks in two channels instead of four. Set A reads 84.75 fF and set B 84.32 fF, and each top plate carries a third less.
 
+Set A's gain of 1.81 on the first extracted stage
+   The matching bench on the first extracted stage core (``signoff sim signoff/nerpipe.toml matching --corner tt``) fitted set A with a gain of 1.81 and a DAC gain of 0.87, and every sample failed its 0.1 mV fit check. The top plates coupled 3 to 11 fF to the bottom plates of the other set and to their own feedback capacitors' bottom plates, on one side only, because their tracks lay next to bottom-plate tracks and their spines next to bottom-plate spines. A femtofarad from a node that follows the output into a summing node acts as feedback capacitance. The top plates and the summing nodes now run between a vcm and a vss track in every channel, at twice the track pitch, with their spines outermost at 2 um pitch. The matching samples then fitted gains of 1.987 and 1.997 but still missed the fit check by 0.5 to 0.8 mV, and the settling bench at ss_cold showed errors of 1.5 mV in HP10, where set B's clear moves its bottom plates while set A amplifies. The drops of the array's bottom plates still crossed the top-plate tracks, about 0.26 fF for each top plate. The array units are now drawn upside down, top plate dropped and bottom plate lifted, with the two drops 3 um apart, so that neither crosses the other's tracks, and no coupling from another set's bottom plate to a top plate exceeds 0.16 fF.
+
 Extracted netlists twice as slow
    opamp_gain at ff_hot took 43 s on the extracted opamp against 21 s on the schematic, with 24,546 Newton iterations against 21,215. Magic extracts every finger as a device of its own, so the opamp had 206 devices in place of 86. The project now joins parallel fingers into one device with ng set (nerpipe/fingers.py) and simulates that netlist through the configurations' ``extracted`` key. It matches the schematic in LVS, keeps every wiring capacitor, and ran opamp_gain in 16.6 s with the same count.
 
