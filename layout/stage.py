@@ -14,7 +14,7 @@ LAYERS = {
     "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0),
     "Via4": (66, 0), "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
     "NWell": (31, 0), "pSD": (14, 0),
-    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "Metal3.text": (30, 25),
+    "Metal3.pin": (30, 2), "Metal4.pin": (50, 2), "Metal5.pin": (67, 2), "Metal3.text": (30, 25),
 }
 
 # Wiring rules, in um
@@ -399,8 +399,9 @@ class Block:
 
     Guarded nets, such as the summing nodes, keep other signals off their
     wiring. Their tracks lead each channel between a track of the first guard
-    net above and one of the second below, both as long as the guarded tracks,
-    and their spines are the outermost, each side's guard spine inside them.
+    net above and one of the second below, both as long as the guarded tracks.
+    Their spines are the innermost, on Metal5, where the tracks of other nets
+    cross them two layers apart, with each side's guard spine next outside.
     """
 
     def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None):
@@ -441,12 +442,16 @@ class Block:
         return net in self.right
 
     def spine_rank(self, net):
-        """Spines go outwards by name, then the guard, then the guarded nets outermost."""
+        """Spines go outwards from the guarded nets, then the guard, then the rest by name.
+
+        The right side takes the guarded nets in reverse order, so that it mirrors the left.
+        """
         if net in self.guarded:
-            return (2, self.guarded.index(net), net)
+            index = self.guarded.index(net)
+            return (0, len(self.guarded) - index if self.on_right(net) else index, net)
         if self.guards and net in self.guards:
             return (1, 0, net)
-        return (0, 0, net)
+        return (2, 0, net)
 
     def row(self, devices):
         self.rows.append(devices)
@@ -527,7 +532,7 @@ class Block:
         for net in spined:
             side = self.on_right(net)
             column = offsets[side]
-            pitch = GUARD_PITCH if self.spine_rank(net)[0] else SPINE_PITCH
+            pitch = GUARD_PITCH if self.spine_rank(net)[0] < 2 else SPINE_PITCH
             column.append(column[-1] + pitch if column else half + 1.0)
             spine_x[net] = column[-1] if side else -column[-1]
 
@@ -566,6 +571,9 @@ class Block:
                 low = xs if low is None else min(low, xs)
                 high = xs if high is None else max(high, xs)
                 canvas.square("Via3", xs, y, VIA)
+                if net in self.guarded:
+                    canvas.square("Metal4", xs, y, PAD)
+                    canvas.square("Via4", xs, y, VIA)
             if high - low < 0.4:
                 low, high = (low + high) / 2 - 0.2, (low + high) / 2 + 0.2
             canvas.box("Metal3", low - 0.15, y - WIRE / 2, high + 0.15, y + WIRE / 2)
@@ -580,10 +588,11 @@ class Block:
                 ys += [tracks[(channel, other)] for other in self.guarded if other in spine_x
                        and self.on_right(other) == self.on_right(net) for channel in uses[other]]
             low, high = min(ys) - 0.4, max(ys) + 0.4
-            canvas.box("Metal4", xs - WIRE / 2, low, xs + WIRE / 2, high)
+            layer = "Metal5" if net in self.guarded else "Metal4"
+            canvas.box(layer, xs - WIRE / 2, low, xs + WIRE / 2, high)
             if net in self.ports:
-                canvas.box("Metal4.pin", xs - WIRE / 2, low, xs + WIRE / 2, high)
-                canvas.label("Metal4.pin", net, xs, (low + high) / 2)
+                canvas.box(layer + ".pin", xs - WIRE / 2, low, xs + WIRE / 2, high)
+                canvas.label(layer + ".pin", net, xs, (low + high) / 2)
         missing = [net for net in self.ports if net not in spine_x]
         if missing:
             raise SystemExit(f"layout: ports with no device: {' '.join(missing)}")
@@ -801,9 +810,10 @@ SHARED = ["ph1", "ph1_bar", "ph1e", "ph1e_buf", "ph1e_bar", "vcm", "vrefn", "vss
 # as many spines inside the top plates and the top-plate spines mirror.
 SWITCH_RIGHT = set(N_SIDE + BOOT_N + CONTROLS_B + SHARED + ["a_cfo", "a_cso"]) - {"b_clr_buf", "b_rp_bar"}
 
-# Keep the top plates and summing nodes between a vcm and a vss track in every channel, and their
-# spines outermost, because a femtofarad from a bottom plate or an output acts as feedback capacitance
-SCCORE_GUARDED = ["ta_p", "tb_p", "ta_n", "tb_n", "sump", "sumn"]
+# Keep the top plates and summing nodes between a vcm and a vss track in every channel, the n side
+# mirroring the p side, because a femtofarad from a bottom plate or an output acts as feedback
+# capacitance, and a difference between the sides turns the output's common-mode steps into offset
+SCCORE_GUARDED = ["ta_p", "tb_p", "sump", "sumn", "tb_n", "ta_n"]
 SCCORE_GUARDS = ("vcm", "vss")
 
 # Track order in every channel below the guarded tracks, ahead of the other nets by name
@@ -881,7 +891,7 @@ def bank_half(bank, side, mirror):
     plus, minus = ("vrefp", "vrefn") if side == "p" else ("vrefn", "vrefp")
     control = {name: (f"{bank}_{name}_buf", f"{bank}_{name}_bar") for name in ("cso", "cfo")}
     control.update({name: (f"{bank}_{name}", f"{bank}_{name}_bar") for name in ("rp", "rc", "rn")})
-    return [
+    gates = [
         taps(),
         tgate("out", sample, out, *control["cso"], mirror),
         tgate("out", feedback, out, *control["cfo"], mirror),
@@ -891,17 +901,31 @@ def bank_half(bank, side, mirror):
         tgate("ref", sample, minus, *control["rn"], mirror),
     ]
 
+    # Clear set B's bottom plates here, away from the channels of the top plates
+    if bank == "b":
+        gates += [
+            taps(),
+            tgate("ref", sample, "vcm", "b_clr_buf", "b_clr_bar", mirror),
+            tgate("ref", feedback, "vcm", "b_clr_buf", "b_clr_bar", mirror),
+        ]
+    return gates
+
 
 def bank_centre(bank):
-    return [
+    drivers = [
         taps(),
         driver(bank + "_cso", "1u", "2u", "1u", "2u"),
         driver(bank + "_cfo", "1u", "2u", "1u", "2u"),
         driver1(bank + "_rp", "1u", "2u"),
         driver1(bank + "_rc", "1u", "2u"),
         driver1(bank + "_rn", "1u", "2u"),
-        taps(),
     ]
+
+    # Keep the clear's edges out of the channels of the top plates, because set A amplifies
+    # while set B clears, and a few hundredths of a femtofarad from them shift its residue
+    if bank == "b":
+        drivers.append(driver("b_clr", "1u", "2u", "2u", "4u"))
+    return drivers + [taps()]
 
 
 def top_half(side, mirror):
@@ -911,9 +935,6 @@ def top_half(side, mirror):
         tgate("sum", "tb_" + side, "sum" + side, "ph1", "ph1_bar", mirror),
         tgate("top", "ta_" + side, "vcm", "ph1e_buf", "ph1e_bar", mirror),
         tgate("top", "tb_" + side, "vcm", "ph2e_buf", "ph2e_bar", mirror),
-        taps(),
-        tgate("ref", "sb_" + side, "vcm", "b_clr_buf", "b_clr_bar", mirror),
-        tgate("ref", "fb_" + side, "vcm", "b_clr_buf", "b_clr_bar", mirror),
     ]
 
 
@@ -922,7 +943,6 @@ def top_centre():
         taps(),
         driver("ph1e", "1u", "2u", "2u", "4u"),
         driver1("ph2", "0.5u", "1u"),
-        driver("b_clr", "1u", "2u", "2u", "4u"),
         driver1("ph1", "0.5u", "1u"),
         driver("ph2e", "1u", "2u", "2u", "4u"),
         taps(),
@@ -971,6 +991,7 @@ def switch_rows():
 UNIT = "6u"
 BAR = 0.62
 STAGGER = 1.5              # top and bottom drops of a column 3 um apart
+ARRAY_GAP = 3.0            # between core columns, so a top plate couples little to its neighbour's bottom plate
 
 # Core units, top row first, by their schematic instances
 # Give each row the tops of one side only, p in the outer rows and n in the inner ones. Each top
@@ -1071,12 +1092,20 @@ def array_rows():
 
     # Ring the core with dummies, tied to vss in the outer channels only
     edges = (0, width - 1)
-    rows = [[Dummy("up", column if index in edges else None) for index in range(width)]]
+    rows = [spaced([Dummy("up", column if index in edges else None) for index in range(width)])]
     for names in PATTERN:
         core = [Capacitor(UNIT, UNIT, *PLATES[name], stagger=STAGGER, flip=True) for name in names]
-        rows.append([SideDummy(column), *core, SideDummy(column)])
-    rows.append([Dummy("down", column if index in edges else None) for index in range(width)])
+        rows.append(spaced([SideDummy(column), *core, SideDummy(column)]))
+    rows.append(spaced([Dummy("down", column if index in edges else None) for index in range(width)]))
     return rows, set(ARRAY_RIGHT)
+
+
+def spaced(units):
+    """A row of units with the core's columns set apart, the same in every row."""
+    row = units[:2]
+    for unit in units[2:-1]:
+        row += [Gap(ARRAY_GAP), unit]
+    return row + units[-1:]
 
 
 # Stage core
