@@ -170,7 +170,7 @@ The figures measured against the specification, with the run that made each, are
      - 9.7 mV (upper), 6.7 mV (lower), 2.5 mV (last)
      - benches/block/comparator_threshold.sp
    * - wiring on the top plates of set A and set B, extracted
-     - 81.19 fF and 81.58 fF (both sides of each set), 0.40 fF apart
+     - 75.20 fF and 77.19 fF (both sides of each set), 1.99 fF apart
      - ``python3 -m nerpipe.plates`` on the extracted stage core (``signoff run signoff/sccore.toml``)
 
 The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of the earlier converter-level matching run (schematic, before the top-plate switch was narrowed) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns; the stage bench with known digits has not been read for it yet.
@@ -190,8 +190,8 @@ The opamp and the stage core are drawn by one script, layout/stage.py, from the 
      - 10,253 um2
      - 78.8 x 130.1 um
    * - sccore
-     - 30,891 um2
-     - 128.3 x 240.8 um
+     - 34,388 um2
+     - 145.2 x 236.8 um
 
 The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of those runs. The logic's area comes with the OpenROAD flow, which is not built yet.
 

@@ -103,25 +103,25 @@ The figures below are read from the extracted netlists of the opamp and the stag
      - Extracted
    * - top plate of set A, p and n side
      - 4 fF each
-     - 42.3 and 38.9 fF
+     - 37.5 and 37.7 fF
    * - top plate of set B, p and n side
      - 4 fF each
-     - 41.2 and 40.4 fF
+     - 39.1 and 38.1 fF
    * - both top plates of set A against set B
      - equal within 5 fF
-     - 81.19 and 81.58 fF, 0.40 fF apart
+     - 75.20 and 77.19 fF, 1.99 fF apart
    * - top plate to the other set's bottom plates
      - none
-     - at most 0.16 fF from one bottom plate, 0.25 fF from all
+     - at most 0.067 fF from one bottom plate, 0.135 fF from all four
    * - summing node in the stage core, p and n side
      - 6 fF each
-     - 12.6 and 16.2 fF
+     - 12.5 and 13.9 fF
    * - opamp input, p and n side
      - none
      - 12.6 and 13.3 fF
    * - stage output in the stage core, p and n side
      - 10 fF each
-     - 85.8 and 82.6 fF
+     - 95.4 and 92.6 fF
    * - opamp output, p and n side
      - 8 fF each
      - 54.1 and 47.1 fF
@@ -130,6 +130,6 @@ The figures below are read from the extracted netlists of the opamp and the stag
      - 29.5 and 40.1 fF
    * - bottom plates of the sampling capacitors
      - 7 fF each
-     - 93 to 109 fF
+     - 103 to 116 fF
 
-The top plates and the summing nodes run between a vcm and a vss track in every channel, and their spines are the outermost at 2 um pitch. A femtofarad from another set's bottom plate, or from an output, to a top plate acts as feedback capacitance and lowers the stage gain by about 0.45 %, so these couplings are kept below 0.3 fF. The array units are drawn upside down, top plate dropped and bottom plate lifted, so that in a channel neither kind of drop crosses the other kind's tracks. The wiring of the top plate, the summing node and the opamp input, about 67 fF a side against the 10 fF estimated, lowers the feedback factor in the amplify phase from the 0.41 of the budget to about 0.34, which slows the linear settling by the same ratio.
+The top plates and the summing nodes run between a vcm and a vss track in every channel, at twice the track pitch, and their spines are the innermost on each side, on Metal5, where the tracks of other nets cross them two layers apart. The n side mirrors the p side. A femtofarad from another set's bottom plate, or from an output, to a top plate acts as feedback capacitance and lowers the stage gain by about 0.45 %. Such a coupling also changes with the sequence, because the other set's bottom plates follow the output in most phases, sit on the pixel while set A samples it and on vcm while set B is cleared, so these couplings are kept below 0.07 fF from each bottom plate. The array units are drawn upside down, top plate dropped and bottom plate lifted, so that in a channel neither kind of drop crosses the other kind's tracks, and its columns stand 4.2 um apart. The control edges that come only in some phases (set B's clear, set A's pixel sample, the DAC selects) have no measurable coupling to a top plate or a summing node, because their drivers and switches stay out of the channels of the top plates. The wiring of the top plate, the summing node and the opamp input, about 63 fF a side against the 10 fF estimated, lowers the feedback factor in the amplify phase from the 0.41 of the budget to about 0.34, which slows the linear settling by the same ratio.

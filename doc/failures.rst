@@ -192,6 +192,9 @@ Top plates of set A 6.8 fF above set B
 Set A's gain of 1.81 on the first extracted stage
    The matching bench on the first extracted stage core (``signoff sim signoff/nerpipe.toml matching --corner tt``) fitted set A with a gain of 1.81 and a DAC gain of 0.87, and every sample failed its 0.1 mV fit check. The top plates coupled 3 to 11 fF to the bottom plates of the other set and to their own feedback capacitors' bottom plates, on one side only, because their tracks lay next to bottom-plate tracks and their spines next to bottom-plate spines. A femtofarad from a node that follows the output into a summing node acts as feedback capacitance. The top plates and the summing nodes now run between a vcm and a vss track in every channel, at twice the track pitch, with their spines outermost at 2 um pitch. The matching samples then fitted gains of 1.987 and 1.997 but still missed the fit check by 0.5 to 0.8 mV, and the settling bench at ss_cold showed errors of 1.5 mV in HP10, where set B's clear moves its bottom plates while set A amplifies. The drops of the array's bottom plates still crossed the top-plate tracks, about 0.26 fF for each top plate. The array units are now drawn upside down, top plate dropped and bottom plate lifted, with the two drops 3 um apart, so that neither crosses the other's tracks, and no coupling from another set's bottom plate to a top plate exceeds 0.16 fF.
 
+Fit residual of 0.3 mV on the nominal extracted stage
+   With those couplings gone, the matching bench without mismatch still fitted set A's amplification during set B's clear 0.33 mV off, and slowing its clock by half changed nothing, so the cause was not settling. The driver of set B's clear sat among the top-plate switches, and its true output coupled 0.03 fF to the p-side top plate while its complement coupled to the n side, so the clear's edge put a differential charge on the summing node as set A began to amplify. The summing nodes' spines were also not mirrored, which left 1.3 fF between the sides. The clear's driver and switches now stand with set B's bottom-plate switches, the guarded spines are innermost and mirrored on Metal5, and the array's columns are 4.2 um apart, which brought the worst residual of the nominal stage to 0.096 mV (``signoff sim signoff/nerpipe.toml matching --corner tt --samples 0``).
+
 Extracted netlists twice as slow
    opamp_gain at ff_hot took 43 s on the extracted opamp against 21 s on the schematic, with 24,546 Newton iterations against 21,215. Magic extracts every finger as a device of its own, so the opamp had 206 devices in place of 86. The project now joins parallel fingers into one device with ng set (nerpipe/fingers.py) and simulates that netlist through the configurations' ``extracted`` key. It matches the schematic in LVS, keeps every wiring capacitor, and ran opamp_gain in 16.6 s with the same count.
 
