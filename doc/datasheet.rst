@@ -187,8 +187,8 @@ The opamp and the stage core are drawn by one script, layout/stage.py, from the 
      - Area
      - Width x height
    * - opamp
-     - 10,253 um2
-     - 78.8 x 130.1 um
+     - 11,588 um2
+     - 83.0 x 139.6 um
    * - sccore
      - 34,388 um2
      - 145.2 x 236.8 um

@@ -118,18 +118,21 @@ The figures below are read from the extracted netlists of the opamp and the stag
      - 12.5 and 13.9 fF
    * - opamp input, p and n side
      - none
-     - 12.6 and 13.3 fF
+     - 12.6 and 13.6 fF
    * - stage output in the stage core, p and n side
      - 10 fF each
      - 95.4 and 92.6 fF
    * - opamp output, p and n side
      - 8 fF each
-     - 54.1 and 47.1 fF
+     - 61.1 and 54.3 fF
    * - first-stage output of the opamp, p and n side
      - 4 fF each
-     - 29.5 and 40.1 fF
+     - 29.7 and 40.4 fF
    * - bottom plates of the sampling capacitors
      - 7 fF each
      - 103 to 116 fF
 
 The top plates and the summing nodes run between a vcm and a vss track in every channel, at twice the track pitch, and their spines are the innermost on each side, on Metal5, where the tracks of other nets cross them two layers apart. The n side mirrors the p side. A femtofarad from another set's bottom plate, or from an output, to a top plate acts as feedback capacitance and lowers the stage gain by about 0.45 %. Such a coupling also changes with the sequence, because the other set's bottom plates follow the output in most phases, sit on the pixel while set A samples it and on vcm while set B is cleared, so these couplings are kept below 0.07 fF from each bottom plate. The array units are drawn upside down, top plate dropped and bottom plate lifted, so that in a channel neither kind of drop crosses the other kind's tracks, and its columns stand 4.2 um apart. The control edges that come only in some phases (set B's clear, set A's pixel sample, the DAC selects) have no measurable coupling to a top plate or a summing node, because their drivers and switches stay out of the channels of the top plates. The wiring of the top plate, the summing node and the opamp input, about 63 fF a side against the 10 fF estimated, lowers the feedback factor in the amplify phase from the 0.41 of the budget to about 0.34, which slows the linear settling by the same ratio.
+
+The opamp's CMFB sense node and both refresh nodes run between vcm and vss tracks too. Its first layout coupled 3.1 fF from outn and 0.5 fF from outp into the sense node, against 31 fF sense capacitors, so about 8 % of the differential output entered the common-mode loop and moved the output common mode by up to 25 mV from phase to phase. The guarded layout couples 0.67 and 0.50 fF.
+

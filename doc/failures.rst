@@ -195,6 +195,9 @@ Set A's gain of 1.81 on the first extracted stage
 Fit residual of 0.3 mV on the nominal extracted stage
    With those couplings gone, the matching bench without mismatch still fitted set A's amplification during set B's clear 0.33 mV off, and slowing its clock by half changed nothing, so the cause was not settling. The driver of set B's clear sat among the top-plate switches, and its true output coupled 0.03 fF to the p-side top plate while its complement coupled to the n side, so the clear's edge put a differential charge on the summing node as set A began to amplify. The summing nodes' spines were also not mirrored, which left 1.3 fF between the sides. The clear's driver and switches now stand with set B's bottom-plate switches, the guarded spines are innermost and mirrored on Metal5, and the array's columns are 4.2 um apart, which brought the worst residual of the nominal stage to 0.096 mV (``signoff sim signoff/nerpipe.toml matching --corner tt --samples 0``).
 
+Output common mode moving with the differential output
+   With mismatch, 18 of the 30 matching samples still missed the fit check, by 0.14 to 0.23 mV. A run of the nominal bench that saved the common modes showed the output common mode at the read moving between -1 and +26 mV from phase to phase, against 2.5 to 4.4 mV on the schematic. In the opamp's layout the CMFB sense node coupled 3.1 fF to outn and 0.5 fF to outp, and each refresh node 8 fF to one refresh plate and 0.4 fF to the other, because their spines stood beside the spines of one side only. About 8 % of the differential output thus reached the common-mode loop, and every difference between the sides, mismatch included, turned that common-mode step into offset. The sense and refresh nodes are now guarded like the top plates, and the nominal residual fell to 0.058 mV.
+
 Extracted netlists twice as slow
    opamp_gain at ff_hot took 43 s on the extracted opamp against 21 s on the schematic, with 24,546 Newton iterations against 21,215. Magic extracts every finger as a device of its own, so the opamp had 206 devices in place of 86. The project now joins parallel fingers into one device with ng set (nerpipe/fingers.py) and simulates that netlist through the configurations' ``extracted`` key. It matches the schematic in LVS, keeps every wiring capacitor, and ran opamp_gain in 16.6 s with the same count.
 

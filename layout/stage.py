@@ -639,6 +639,10 @@ def write(canvas, path):
 
 OPAMP_PORTS = ["inp", "inn", "outp", "outn", "vcm", "ibias", "ph1", "ph2", "vdd", "vss"]
 
+# Keep the CMFB's sense and refresh nodes between vcm and vss tracks, because a coupling from one
+# output or one refresh plate alone lets the differential output into the common-mode loop
+OPAMP_GUARDED = ["cmfb", "r1c", "r2c"]
+
 # Shared nets alternate sides in name order, so that mirrored pairs sit at equal or neighbouring places
 OPAMP_RIGHT = ["inn", "outn", "x1n", "a1n", "s1n", "tailn", "kn", "zn", "r1n", "r2n", "rmb", "tc2",
                "cmfb", "cmx", "krep", "nrep", "ph1", "ph2", "r1c", "vbn2", "vbp", "vcm", "vss"]
@@ -690,7 +694,7 @@ def switch_row(make, tap, p1, p2, inverters):
 
 
 def opamp_block(canvas):
-    block = Block(canvas, OPAMP_PORTS, right=OPAMP_RIGHT)
+    block = Block(canvas, OPAMP_PORTS, right=OPAMP_RIGHT, guarded=OPAMP_GUARDED, guards=("vcm", "vss"))
 
     # Place the output devices and replicas
     block.row(well_row(canvas, [
