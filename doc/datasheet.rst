@@ -146,7 +146,7 @@ Blocks
 Results
 -------
 
-The figures measured against the specification, with the run that made each, are in the results table of the README. The benches below give these further figures from the schematic, at typical unless a row names another corner. The opamp's unity-gain frequency is read from its differential gain with the whole stage and both comparators as its load, in the amplify configuration.
+The figures measured against the specification, with the run that made each, are in the results table of the README. The benches below give these further figures, from the schematic unless a row says extracted, at typical unless a row names another corner. The opamp's unity-gain frequency is read from its differential gain with the whole stage and both comparators as its load, in the amplify configuration.
 
 .. list-table::
    :header-rows: 1
@@ -155,8 +155,8 @@ The figures measured against the specification, with the run that made each, are
      - Value
      - Bench
    * - opamp GBW with the stage as its load, ss_hot
-     - 109 MHz
-     - benches/stability.sp (``gbw_mhz``), ``signoff sim signoff/nerpipe.toml stability --corner ss_hot``
+     - 95.5 MHz extracted (109 MHz on the schematic)
+     - benches/stability.sp (``gbw_mhz``), run C of the README (run A for the schematic)
    * - opamp slew rate a side, 0.4 V step a side, ss_hot / tt
      - 91 / 105 V/us
      - benches/block/opamp_settle.sp (``slew_v_per_us``) at ss_hot and tt

@@ -18,22 +18,28 @@ The amplification window is 48 ns. A 0.2 V step a side slews in about 2 ns, and 
 
    * - Item
      - Budget
-     - Simulated
+     - Schematic (run A of the README)
+     - Extracted (run C of the README)
    * - opamp DC gain, every corner
      - 72 dB
-     - 74.4 dB worst, at ff_hot (run A of the README)
+     - 74.4 dB worst, at ff_hot
+     - 73.9 dB worst, at ff_hot
    * - opamp GBW at ss_hot
      - 100 MHz
-     - 109 MHz with the whole stage as load (stability bench, ss_hot)
+     - 109 MHz with the whole stage as load (stability bench)
+     - 95.5 MHz with the whole stage as load (stability bench)
    * - phase margin, hold and amplify
      - 60 deg
-     - 66.5 deg worst, hold at ff_hot, on the real stage (run A)
+     - 66.5 deg worst, hold at ff_hot, on the real stage
+     - 63.4 deg worst, hold at ff_hot, on the real stage
    * - slew rate a side
      - 100 V/us
-     - 91 V/us at ss_hot, 105 V/us at tt (benches/block/opamp_settle.sp); the slower edge misses the budget at the slow corners, while the settling row holds
+     - 91 V/us at ss_hot, 105 V/us at tt (benches/block/opamp_settle.sp, schematic opamp alone); the slower edge misses the budget at the slow corners
+     - not run
    * - residue own error at the early edge
      - 1.5 mV
-     - 0.317 mV worst, at ss_cold (run A of the README)
+     - 0.317 mV worst, at ss_cold
+     - no value: the slow record departs from its fit by up to 2.7 mV, and the run stopped at ss_cold (doc/failures.rst)
 
 Code error at the slow corners
 ------------------------------

@@ -203,3 +203,14 @@ Extracted netlists twice as slow
 
 Notched wells and short strips in the first layouts
    The first rows failed DRC on NW.b, where a merged well took the height of its first device and taller PMOS wells stood out 0.6 um apart, and on M1.d, where a strip of a 0.15 um or 0.3 um wide transistor had 0.063 um2 of Metal1. A tap at the start of each run of wells now takes the row's height, set 1 um in at the end of a well so that its buried layer does not notch the one that the deck generates, and short strips are lengthened to 0.45 um.
+
+Extracted stage in the whole sign-off
+   The clean-clone CI run on commit 41d33b5, the first with every bench on the extracted opamp and stage core, ended SIGNOFF FAIL. These items failed, and their causes are not found yet:
+
+   - conversion: 1.988 LSB at tt, 14.1 LSB at ss_hot (one input, -0.3512 V, gave code 1 against 15.12) and 1.116 LSB at ff_hot. At tt every code but the last lies 0.5 to 2 LSB high, an offset of about one LSB. The nominal matching bench fits output offsets of -2.8 mV for set A and +2.8 mV for set B, against 0.0 mV on the schematic, so the layout's differences between the p and n sides are the first suspect.
+   - the converter and the settling deck at ss_cold stopped with "timestep too small", at 4.777 us and 5.752 us.
+   - overrange_recovery: 17.3 LSB at ss_cold and 1.3 LSB at tt. The input of -0.39 V after +0.42 V came out as code 20 against 2.70 at ss_cold.
+   - residue_settling: at tt, ss_hot and ff_hot the slow record no longer fits the three-parameter model within 0.1 mV. Set B's amplification of zero in HP1, after its clear, lies 1.8 to 2.7 mV off its fit, and set B's gain is fitted near 1.993 against set A's 2.000. At ss_hot set A's hold in HP2 was 4.1 mV off for the +0.3311 V input.
+   - ab_offset and ab_gain: 12 of the 30 samples missed the fit check, by 0.10 to 0.20 mV, mostly in set B's amplification just before its clear. On sample 1, deleting every coupling between a top plate and the other set's bottom plates from the extracted netlist brought set A's worst residual from 0.101 to 0.028 mV but left set B's at 0.19 mV, and deleting every coupling from the clock nets to the top plates and summing nodes changed nothing more. With the schematic opamp in place of the extracted one, and so with other mismatch draws for the opamp, sample 1 passed at 0.079 mV.
+
+   The stability, start-up, gain and last-threshold rows held at every corner (phase margin 71.0/79.3/75.7/63.4 deg at tt/ss_cold/ss_hot/ff_hot), and the Miller fault was caught on the extracted layout.
