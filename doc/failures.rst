@@ -214,3 +214,5 @@ Extracted stage in the whole sign-off
    - ab_offset and ab_gain: 12 of the 30 samples missed the fit check, by 0.10 to 0.20 mV, mostly in set B's amplification just before its clear. On sample 1, deleting every coupling between a top plate and the other set's bottom plates from the extracted netlist brought set A's worst residual from 0.101 to 0.028 mV but left set B's at 0.19 mV, and deleting every coupling from the clock nets to the top plates and summing nodes changed nothing more. With the schematic opamp in place of the extracted one, and so with other mismatch draws for the opamp, sample 1 passed at 0.079 mV.
 
    The stability, start-up, gain and last-threshold rows held at every corner (phase margin 71.0/79.3/75.7/63.4 deg at tt/ss_cold/ss_hot/ff_hot), and the Miller fault was caught on the extracted layout.
+
+   Two settling runs at tt split the cause between the cells (``signoff sim signoff/nerpipe.toml settling --corner tt`` on copies in which one cell was simulated from its schematic, without wire estimates). With the extracted opamp and the schematic stage core the fits gave output offsets of -0.03 and -0.04 mV and residuals up to 0.13 mV. With the schematic opamp and the extracted stage core they gave +3.2 and +2.7 mV, and set B's HP1 lay 2.7 mV off its fit, as in run C. The offsets and the error after the clear therefore come from the drawn stage core.
