@@ -216,4 +216,4 @@ Extracted stage in the whole sign-off
    The stability, start-up, gain and last-threshold rows held at every corner (phase margin 71.0/79.3/75.7/63.4 deg at tt/ss_cold/ss_hot/ff_hot), and the Miller fault was caught on the extracted layout.
 
    Two settling runs at tt split the cause between the cells (``signoff sim signoff/nerpipe.toml settling --corner tt`` on copies in which one cell was simulated from its schematic, without wire estimates). With the extracted opamp and the schematic stage core the fits gave output offsets of -0.03 and -0.04 mV and residuals up to 0.13 mV. With the schematic opamp and the extracted stage core they gave +3.2 and +2.7 mV, and set B's HP1 lay 2.7 mV off its fit, as in run C. The offsets and the error after the clear therefore come from the drawn stage core.
-   Two more runs on the extracted stage core, again with the schematic opamp, narrowed it further. Magic's own netlist, with every finger a device of its own, gave the same offsets (+3.1 and +2.5 mV) and the same error in HP1 (2.6 mV), so the joining of fingers is not the cause. The project's netlist with every coupling capacitor replaced by half its value from each of its two nets to vss gave offsets of -0.05 and -0.01 mV, gains of 1.9996 and 2.0002 and residuals below 0.04 mV. The couplings between nets of the stage core, not the load that they add, make the offsets and the error after the clear. A last run that replaced only the 1,011 couplings that touch a control net (the phases, the set controls, the DAC selects and the bootstrap nodes) in the same way gave offsets of -0.05 and -0.02 mV and set B's HP1 within 0.09 mV, with set A's amplification during the clear still 0.15 mV off. The edges of the control nets, coupled unequally into the two sides of the stage core, make the offsets and set B's error after its clear. Which control couplings do it is not found yet.
+   Two more runs on the extracted stage core, again with the schematic opamp, narrowed it further. Magic's own netlist, with every finger a device of its own, gave the same offsets (+3.1 and +2.5 mV) and the same error in HP1 (2.6 mV), so the joining of fingers is not the cause. The project's netlist with every coupling capacitor replaced by half its value from each of its two nets to vss gave offsets of -0.05 and -0.01 mV, gains of 1.9996 and 2.0002 and residuals below 0.04 mV. The couplings between nets of the stage core, not the load that they add, make the offsets and the error after the clear. A last run that replaced only the 1,011 couplings that touch a control net (the phases, the set controls, the DAC selects and the bootstrap nodes) in the same way gave offsets of -0.05 and -0.02 mV and set B's HP1 within 0.09 mV, with set A's amplification during the clear still 0.15 mV off. Replacing instead the 58 couplings between bottom plates, outputs, references and inputs left the offsets at +3.1 and +2.1 mV. The edges of the control nets, coupled unequally into the two sides of the stage core, make the offsets and set B's error after its clear. Which control couplings do it is not found yet.
