@@ -171,7 +171,7 @@ The figures measured against the specification, with the run that made each, are
      - benches/block/comparator_threshold.sp
    * - wiring on the top plates of set A and set B, extracted
      - 75.20 fF and 77.19 fF (both sides of each set), 1.99 fF apart
-     - ``python3 -m nerpipe.plates`` on the extracted stage core (``signoff run signoff/sccore.toml``)
+     - ``python3 -m nerpipe.plates`` on the extracted stage core (``signoff run signoff/sccore.toml``, local run on commit 41d33b5)
 
 The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of the earlier converter-level matching run (schematic, before the top-plate switch was narrowed) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns; the stage bench with known digits has not been read for it yet.
 
@@ -193,7 +193,7 @@ The opamp and the stage core are drawn by one script, layout/stage.py, from the 
      - 34,388 um2
      - 145.2 x 236.8 um
 
-The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of those runs. The logic's area comes with the OpenROAD flow, which is not built yet.
+The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of those runs, made locally on commit 41d33b5 from the extracted layout. The logic's area comes with the OpenROAD flow, which is not built yet.
 
 .. figure:: layout_opamp.png
 

@@ -99,7 +99,7 @@ The budget of 1.0 mV sigma, input-referred, is split into 0.3 mV of top-plate ch
 Parasitics of the drawn stage
 -----------------------------
 
-The figures below are read from the extracted netlists of the opamp and the stage core that ``make extracted`` writes, as the sum of the wiring capacitance from each net to every other net (``python3 -m nerpipe.plates`` for the top plates). They are the same at every corner, and the schematic's estimates stand beside them.
+The figures below are read from the extracted netlists of the opamp and the stage core that ``make extracted`` writes on commit 41d33b5, as the sum of the wiring capacitance from each net to every other net (``python3 -m nerpipe.plates`` for the top plates). They are the same at every corner, and the schematic's estimates stand beside them.
 
 .. list-table::
    :header-rows: 1

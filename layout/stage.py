@@ -23,11 +23,11 @@ VIA = 0.19                 # Via1 to Via4
 WIRE = 0.22                # drops and tracks, 0.015 over each via side
 PAD = 0.38                 # landing pads, above the 0.144 um2 minimum area
 TRACK_PITCH = 0.5          # tracks 0.28 apart, above the 0.21 spacing
-SPINE_PITCH = 0.6
+SPINE_PITCH = 0.6          # spines 0.38 apart, above the 0.21 spacing
 GUARD_PITCH = 2.0          # guard and guarded spines, for less coupling over their length
-GUARD_TRACK_PITCH = 1.0
+GUARD_TRACK_PITCH = 1.0    # twice the track pitch, about half the coupling to the neighbouring track
 CHANNEL_MARGIN = 0.6       # first track to the nearest device
-DEVICE_GAP = 0.6
+DEVICE_GAP = 0.6           # devices 1.2 um apart with their 0.31 well margins, clear of every spacing rule
 WELL_GAP = 2.0             # wells on different nets, above the 1.8 um spacing
 
 
