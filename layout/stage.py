@@ -26,6 +26,7 @@ TRACK_PITCH = 0.5          # tracks 0.28 apart, above the 0.21 spacing
 SPINE_PITCH = 0.6          # spines 0.38 apart, above the 0.21 spacing
 GUARD_PITCH = 2.0          # guard and guarded spines, for less coupling over their length
 GUARD_TRACK_PITCH = 1.0    # twice the track pitch, about half the coupling to the neighbouring track
+SHIELD_CLEAR = 0.3         # shield to a landing pad, above the 0.24 spacing of wide metal
 CHANNEL_MARGIN = 0.6       # first track to the nearest device
 DEVICE_GAP = 0.6           # devices 1.2 um apart with their 0.31 well margins, clear of every spacing rule
 WELL_GAP = 2.0             # wells on different nets, above the 1.8 um spacing
@@ -51,6 +52,9 @@ class Canvas:
     def box(self, layer, x1, y1, x2, y2):
         self.cell.shapes(self.index[layer]).insert(
             db.Box(um(min(x1, x2)), um(min(y1, y2)), um(max(x1, x2)), um(max(y1, y2))))
+
+    def region(self, layer, region):
+        self.cell.shapes(self.index[layer]).insert(region)
 
     def square(self, layer, x, y, size):
         self.box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
@@ -404,14 +408,17 @@ class Block:
     cross them two layers apart, with each side's guard spine next outside.
     """
 
-    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None):
+    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None, quiet=(), shield=None):
         self.canvas = canvas
         self.ports = list(ports)
         self.right = set(right)
         self.rows = []
         self.guarded = list(guarded)
         self.guards = guards
+        self.quiet = list(quiet)
+        self.shield = shield
         lead = [guards[0], *self.guarded, guards[1]] if guards else []
+        lead += self.quiet + ([shield] if shield else [])
         self.order = lead + [net for net in order if net not in lead]
 
     def rank(self, net):
@@ -442,16 +449,20 @@ class Block:
         return net in self.right
 
     def spine_rank(self, net):
-        """Spines go outwards from the guarded nets, then the guard, then the rest by name.
+        """Spines go outwards from the guarded nets, then the guard, the quiet nets, the shield and the rest by name.
 
         The right side takes the guarded nets in reverse order, so that it mirrors the left.
+        The quiet nets go outwards in their listed order on both sides, which lists each
+        left net just before its mirror on the right.
         """
         if net in self.guarded:
             index = self.guarded.index(net)
             return (0, len(self.guarded) - index if self.on_right(net) else index, net)
         if self.guards and net in self.guards:
             return (1, 0, net)
-        return (2, 0, net)
+        if net in self.quiet:
+            return (2, self.quiet.index(net), net)
+        return (4, 0, net)
 
     def row(self, devices):
         self.rows.append(devices)
@@ -479,6 +490,12 @@ class Block:
         guarded_channels = [index for index, nets in enumerate(channel_nets) if nets & set(self.guarded)]
         for index in guarded_channels:
             channel_nets[index].update(self.guards)
+
+        # Keep a shield track between the quiet tracks and those of the switching nets
+        calm = set(self.quiet) | set(self.guarded) | set(self.guards or ())
+        for nets in channel_nets:
+            if self.shield and nets & set(self.quiet) and nets - calm - {self.shield}:
+                nets.add(self.shield)
         heights = [2 * CHANNEL_MARGIN + max(self.depths(nets).values(), default=0.0) for nets in channel_nets]
 
         # Stack rows downwards below their channels
@@ -528,10 +545,17 @@ class Block:
             uses.setdefault(net, []).append(channel)
         spined = sorted((net for net in uses if len(uses[net]) > 1 or net in self.ports), key=self.spine_rank)
         spine_x = {}
+        shield_x = {}
         offsets = {False: [], True: []}
         for net in spined:
             side = self.on_right(net)
             column = offsets[side]
+
+            # A side's shield spine stands between its last quiet spine and its switching ones
+            if self.shield and self.spine_rank(net)[0] > 2 and side not in shield_x \
+                    and any(self.on_right(other) == side for other in self.quiet if other in spined):
+                column.append(column[-1] + SPINE_PITCH)
+                shield_x[side] = column[-1] if side else -column[-1]
             pitch = GUARD_PITCH if self.spine_rank(net)[0] < 2 else SPINE_PITCH
             column.append(column[-1] + pitch if column else half + 1.0)
             spine_x[net] = column[-1] if side else -column[-1]
@@ -561,6 +585,21 @@ class Block:
             for net in self.guards:
                 low, high = reach.get((index, net), (min(ends), max(ends)))
                 reach[(index, net)] = (min(low, *ends), max(high, *ends))
+
+        # Run the shield net's tracks out to both shield spines
+        shield_ys = {}
+        for side, xs in shield_x.items():
+            quiet = [net for net in self.quiet if net in spine_x and self.on_right(net) == side]
+            ys = [tracks[(channel, net)] for net in quiet for channel in uses[net]]
+            low, high = min(ys) - 0.4, max(ys) + 0.4
+            shield_ys[side] = (low, high)
+            joins = [channel for channel in uses.get(self.shield, []) if low <= tracks[(channel, self.shield)] <= high]
+            if not joins:
+                raise SystemExit(f"layout: no {self.shield} track meets the shield spine of the {'right' if side else 'left'} side")
+            for channel in joins:
+                low_x, high_x = reach.get((channel, self.shield), (xs, xs))
+                reach[(channel, self.shield)] = (min(low_x, xs), max(high_x, xs))
+                self.canvas.square("Via3", xs, tracks[(channel, self.shield)], VIA)
 
         # Draw tracks, out to the spine where there is one, and name each net once
         named = set()
@@ -593,9 +632,47 @@ class Block:
             if net in self.ports:
                 canvas.box(layer + ".pin", xs - WIRE / 2, low, xs + WIRE / 2, high)
                 canvas.label(layer + ".pin", net, xs, (low + high) / 2)
+        # Shield spines, between the quiet spines and the switching ones
+        for side, xs in shield_x.items():
+            low, high = shield_ys[side]
+            canvas.box("Metal4", xs - WIRE / 2, low, xs + WIRE / 2, high)
+
+        # Shield the guarded spines from the tracks that cross under them
+        for side in (False, True):
+            self.plane(side, spine_x, tracks, uses)
+
         missing = [net for net in self.ports if net not in spine_x]
         if missing:
             raise SystemExit(f"layout: ports with no device: {' '.join(missing)}")
+
+
+    def plane(self, side, spine_x, tracks, uses):
+        """Metal4 plane of the side's guard net under its guarded Metal5 spines.
+
+        Tracks of the other nets cross the guarded spines on Metal3. Without the
+        plane, a phase driver's track couples a few hundredths of a femtofarad to
+        a top plate at each crossing, on the side where its spine is, and its
+        edges then put charge on one side of the summing node alone.
+        """
+        if not self.guards:
+            return
+        guard = self.guards[1] if side else self.guards[0]
+        nets = [net for net in self.guarded if net in spine_x and self.on_right(net) == side]
+        if not nets or guard not in spine_x:
+            return
+        inner = min(abs(spine_x[net]) for net in nets) - GUARD_PITCH / 2
+        outer = abs(spine_x[guard])
+        ys = [tracks[(channel, net)] for net in nets for channel in uses[net]]
+        low, high = min(ys) - 0.4, max(ys) + 0.4
+        x1, x2 = (inner, outer) if side else (-outer, -inner)
+        plane = db.Region(db.Box(um(x1), um(low), um(x2), um(high)))
+        hole = PAD + 2 * SHIELD_CLEAR
+        for net in nets:
+            for channel in uses[net]:
+                y = tracks[(channel, net)]
+                plane -= db.Region(db.Box(um(spine_x[net] - hole / 2), um(y - hole / 2),
+                                          um(spine_x[net] + hole / 2), um(y + hole / 2)))
+        self.canvas.region("Metal4", plane)
 
 
 def separate_wells(devices):
@@ -820,12 +897,17 @@ SWITCH_RIGHT = set(N_SIDE + BOOT_N + CONTROLS_B + SHARED + ["a_cfo", "a_cso"]) -
 SCCORE_GUARDED = ["ta_p", "tb_p", "sump", "sumn", "tb_n", "ta_n"]
 SCCORE_GUARDS = ("vcm", "vss")
 
-# Track order in every channel below the guarded tracks, ahead of the other nets by name
-# Put the bottom plates last, furthest from the guarded tracks.
+# Bottom plates, outputs, inputs and references: quiet nets, each pair p then n, whose tracks and
+# spines keep a vdd shield between them and the switching nets. A femtofarad from the edge of a
+# top-plate switch's driver to one bottom plate only kicks one side of a set as it samples.
+SCCORE_QUIET = ["sa_p", "sa_n", "fa_p", "fa_n", "sb_p", "sb_n", "fb_p", "fb_n", "outp", "outn",
+                "vrefp", "vrefn", "vinp", "vinn"]
+SCCORE_SHIELD = "vdd"
+
+# Track order in every channel below the shield track, ahead of the other nets by name
 SCCORE_ORDER = [
-    "vdd", "b_clr", "b_clr_bar", "b_clr_buf", "ph1", "ph1_bar", "ph1e", "ph1e_bar", "ph1e_buf",
+    "b_clr", "b_clr_bar", "b_clr_buf", "ph1", "ph1_bar", "ph1e", "ph1e_bar", "ph1e_buf",
     "ph2", "ph2_bar", "ph2e", "ph2e_bar", "ph2e_buf",
-    "fa_n", "fa_p", "sa_n", "sa_p", "sb_n", "sb_p", "fb_n", "fb_p",
 ]
 
 
@@ -1123,7 +1205,7 @@ def sccore_block(canvas):
     switches, switch_right = switch_rows()
     array, array_right = array_rows()
     block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=SCCORE_ORDER,
-                  guarded=SCCORE_GUARDED, guards=SCCORE_GUARDS)
+                  guarded=SCCORE_GUARDED, guards=SCCORE_GUARDS, quiet=SCCORE_QUIET, shield=SCCORE_SHIELD)
     for devices in switches + array:
         block.row(devices)
     block.draw()
