@@ -9,11 +9,12 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 LAYOUT_PYTHON := $(or $(PYTHON_EXE),/usr/bin/python3)
 LAYOUTS := build/layout/opamp.gds build/layout/sccore.gds
 EXTRACTED := build/extracted/joined/opamp.spice build/extracted/joined/sccore.spice
+WIRED := $(patsubst cells/%,build/wired/%,$(wildcard cells/*.spice))
 
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean crossings layout extracted pictures
+.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures
 
 all: setup cosim
 
@@ -47,6 +48,12 @@ build/extracted/joined/%.spice: build/layout/%.gds nerpipe/fingers.py
 	signoff extract layout/extract.toml $*
 	python3 -m nerpipe.fingers build/extracted/$*.spice $@
 
+# Copy the cells with their estimated wire loads, which the converter's benches simulate
+wired: $(WIRED)
+
+build/wired/%.spice: cells/%.spice nerpipe/wires.py
+	python3 -m nerpipe.wires $< $@
+
 # Redraw the datasheet's layout pictures, which are committed
 pictures: layout
 	$(LAYOUT_PYTHON) layout/render.py build/layout/opamp.gds doc/layout_opamp.png
@@ -58,7 +65,7 @@ lint:
 # Follow the deck's progress lines while signoff runs it, because the run takes many minutes
 SIM_RUN := build/signoff/nerpipe.sim.converter/spec/converter/tt
 
-sim: setup cosim extracted
+sim: setup cosim wired
 	@echo "sim: whole converter at tt, 16 held inputs, 8.7 us of simulated time"
 	@signoff sim signoff/nerpipe.toml converter --corner tt > build/sim.log 2>&1 & job=$$!; \
 	shown=""; \
@@ -76,7 +83,7 @@ sim: setup cosim extracted
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: setup cosim lint test extracted
+check: setup cosim lint test wired extracted
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "Pending (signoff/pending):"
 	@cat signoff/pending

@@ -56,9 +56,7 @@ vinn vinn_src 0 pwl(0 0.7992
 * deck (xtrtol 3), because with the 152 fF Miller capacitors this deck stopped at
 * ss_cold with "timestep too small" 2.2 ns after a clock edge, where a comparator
 * begins to evaluate, as the over-range deck did. A second .option line does not override.
-* Every node carries 0.01 fF (cshunt), without which the deck stopped at ss_cold
-* in the same way once the stage core was extracted (see benches/initial.spice).
-.option method=gear reltol=1e-4 xtrtol=2 rshunt=1e12 cshunt=1e-17
+.option method=gear reltol=1e-4 xtrtol=2 rshunt=1e12
 .save v(vsupply) i(vsup) v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 2n {tstart+165*thalf} uic

@@ -12,8 +12,5 @@
 * XSPICE takes away. With reltol 1e-3 the loosely converged charges made the
 * truncation estimate collapse, and with the RC clock generator xtrtol 7 still
 * stopped the converter at ss_cold when a comparator began to evaluate.
-* Give every node a 1 TOhm path, so that a capacitor node cut off by its switches stays defined,
-* and 0.01 fF, so that no node of the schematic cells is without capacitance: with the
-* extracted stage the decks stopped at ss_cold with "timestep too small" 2.2 ns after a
-* falling clock edge, in the clock generator's reset ramp, and ran through with it.
-.option method=gear reltol=1e-4 xtrtol=3 rshunt=1e12 cshunt=1e-17
+* Give every node a 1 TOhm path, so that a capacitor node cut off by its switches stays defined.
+.option method=gear reltol=1e-4 xtrtol=3 rshunt=1e12

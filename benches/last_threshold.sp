@@ -3,8 +3,7 @@ comp_hi's threshold through the last decision pair
 * start of HP10 with a threshold of 0. last is driven here on the very clock
 * edge that starts HP9, the earliest that the logic could move it, so that a
 * reference pair switched by last alone would decide d7 at 0.
-* Every node carries 0.01 fF (cshunt), as in the start state of the other decks.
-.option method=gear reltol=1e-4 cshunt=1e-17
+.option method=gear reltol=1e-4
 
 * Supply, references and common mode through their source impedances
 Vdd vdd 0 {vdd}

@@ -128,8 +128,7 @@ rcomprst comp_rst_src comp_rst 100
 + v(xstage.xop.r2p)=0.6 v(xstage.xop.r2n)=0.6
 + v(xstage.xop.x1p)=0.69 v(xstage.xop.x1n)=0.69
 + v(outp)=0.6775 v(outn)=0.5225 v(xstage.sump)=0.6 v(xstage.sumn)=0.6
-* Every node carries 0.01 fF (cshunt), as in the start state of the other decks.
-.option method=gear reltol=1e-4 rshunt=1e12 cshunt=1e-17
+.option method=gear reltol=1e-4 rshunt=1e12
 
 .save v(outp) v(outn) v(ph1) v(ph2) v(ph1e) v(ph2e) v(comp_rst) v(a_cso) v(b_cso) v(b_clr)
 + v(a_rp) v(a_rc) v(a_rn) v(b_rp) v(b_rc) v(b_rn)

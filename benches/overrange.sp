@@ -34,8 +34,7 @@ vinn vinn_src 0 pwl(0 0.39
 * converter decks (xtrtol 3), because at ss_cold this deck stopped with "timestep
 * too small" 2.3 ns after a clock edge, where a comparator begins to evaluate,
 * while the over-range pixel was tracked. A second .option line does not override.
-* Every node carries 0.01 fF (cshunt), as in the start state of the other decks.
-.option method=gear reltol=1e-4 xtrtol=2 rshunt=1e12 cshunt=1e-17
+.option method=gear reltol=1e-4 xtrtol=2 rshunt=1e12
 .save v(vinp_src) v(vinn_src) v(xdut.a_smp) v(valid)
 + v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 .tran 2n {tstart+45*thalf} uic

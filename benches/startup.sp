@@ -37,8 +37,7 @@ vinn vinn_src 0 pwl(0 0 {tramp} 0.6)
 * Converge each point to 1e-4 and give back the truncation tolerance that XSPICE
 * takes away. With reltol 1e-3 the loosely converged charges made the truncation
 * estimate collapse, and runs stopped with "timestep too small".
-* Every node carries 0.01 fF (cshunt), as in the start state of the other decks.
-.option method=gear reltol=1e-4 xtrtol=3 rshunt=1e12 cshunt=1e-17
+.option method=gear reltol=1e-4 xtrtol=3 rshunt=1e12
 .save v(outp) v(outn) v(vcm)
 .tran 2n 1.2u uic
 

@@ -124,4 +124,11 @@ XS2CFP r2c ph1b cmfb vdd sg13_lv_pmos w=1u l=0.2u ng=1            ; as XS1PVN
 * at ff_hot, a time constant of microseconds against the 50 ns refresh.
 XMLK cmfb cmref cmref vss sg13_lv_nmos w=0.15u l=1u ng=1          ; narrow and long, leaks below 1 nA
 
+* Estimated wire loads, 0.2 fF/um of routing
+* LVS of the drawn cell does not see the '*wire' lines; the converter's benches simulate them (make wired).
+*wire Cwx1p x1p vss 4f                                                  ; about 20 um of routing
+*wire Cwx1n x1n vss 4f                                                  ; as Cwx1p
+*wire Cwop outp vss 8f                                                  ; about 40 um of routing
+*wire Cwon outn vss 8f                                                  ; as Cwop
+*wire Cwcm cmfb vss 4f                                                  ; about 20 um of routing
 .ends opamp

@@ -36,4 +36,8 @@ XM11 clamp on slow vss sg13_lv_nmos w=0.3u l=0.13u ng=1 $ short switch, little g
 XM13 slow vdd vss vss sg13_lv_nmos w=0.3u l=1.5u ng=1 $ long channel, the 0.4 ns release delay
 XM12 clamp on vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 $ engages the clamp at once
 
+* Add the floating well and the gate wiring (estimates)
+* LVS of the drawn cell does not see the '*wire' lines; the converter's benches simulate them (make wired).
+*wire Cwtop top vss 3f $ floating well of XM3 and XM5
+*wire Cwgate gate vss 2f $ gate wiring to both switches
 .ends sc_bootswitch

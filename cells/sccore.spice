@@ -94,4 +94,25 @@ XBB_CSN sb_n vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
 XBB_CFP fb_p vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
 XBB_CFN fb_n vcm b_clr_buf b_clr_bar vdd vss sc_tg_ref
 
+* Add plate and wiring parasitics (estimates)
+* LVS of the drawn cell does not see the '*wire' lines; the converter's benches simulate them (make wired).
+* Bottom plates carry 2 fF a unit to substrate, 3.6 percent, plus 3 fF of wiring.
+*wire Cw_sa_p sa_p vss 7f $ two units at 2 fF plus 3 fF wiring
+*wire Cw_fa_p fa_p vss 7f $ as Cw_sa_p
+*wire Cw_sa_n sa_n vss 7f $ as Cw_sa_p
+*wire Cw_fa_n fa_n vss 7f $ as Cw_sa_p
+*wire Cw_sb_p sb_p vss 7f $ as Cw_sa_p
+*wire Cw_fb_p fb_p vss 7f $ as Cw_sa_p
+*wire Cw_sb_n sb_n vss 7f $ as Cw_sa_p
+*wire Cw_fb_n fb_n vss 7f $ as Cw_sa_p
+* Top plates carry 20 um of wiring at 0.2 fF/um, the same on both sets.
+*wire Cw_ta_p ta_p vss 4f $ 20 um at 0.2 fF/um
+*wire Cw_ta_n ta_n vss 4f $ as Cw_ta_p
+*wire Cw_tb_p tb_p vss 4f $ as Cw_ta_p
+*wire Cw_tb_n tb_n vss 4f $ as Cw_ta_p
+* Summing nodes run 30 um to the opamp, outputs 50 um along the array.
+*wire Cw_sump sump vss 6f $ 30 um at 0.2 fF/um
+*wire Cw_sumn sumn vss 6f $ as Cw_sump
+*wire Cw_outp outp vss 10f $ 50 um at 0.2 fF/um
+*wire Cw_outn outn vss 10f $ as Cw_outp
 .ends sccore
