@@ -99,3 +99,16 @@ Attempt 3: integration and tolerances, with the comparator wiring in place
    Every stop came 2.5 to 3 ns after a clock edge, at a comparator decision. The decks now converge each point to reltol 1e-4 with xtrtol 7 (doc/failures.rst), which runs through every corner and takes 15 % longer than the default at tt (506 s against 439 s for the same 1.5 us). Of the accepted time points, nine in ten fall in the 15 ns after a clock edge, where the comparators decide and the switches and their drivers turn. With the default tolerances the whole bench takes about 0.25 s a simulated nanosecond, so 36 to 45 CPU-minutes a corner.
 
 Best figure: 58 minutes of one thread for the slowest corner of the converter bench (ss_cold, 3555 s in run A of the README, with ten runs sharing the 8 cores) and 94 minutes for the whole CI run on a clean clone of commit f980199 (5629 s), where the converter runs last; the run before the tolerances were tightened took 62 minutes. The item stays open in signoff/pending.
+
+stage-extracted: the converter's rows on the extracted stage
+------------------------------------------------------------
+
+The aim is every transistor row of signoff/nerpipe.toml met with the opamp and the stage core simulated from their extracted layouts (Magic's capacitance extraction, fingers joined). Until then the converter's benches simulate the schematic cells with their estimated wire loads. Each attempt is recorded in doc/failures.rst, in its Layout section.
+
+Attempt 1: guarded top plates and summing nodes (commit 41d33b5)
+   The top plates, the summing nodes and the opamp's CMFB sense and refresh nodes ran between vcm and vss tracks with mirrored Metal5 spines, the array units were drawn upside down, and set B's clear driver moved among its bottom-plate switches. The clean-clone CI run C ended SIGNOFF FAIL: conversion 1.988 LSB at tt and 14.1 LSB at ss_hot, over-range recovery 17.3 LSB at ss_cold, the settling fit off by 1.8 to 2.7 mV, 12 of 30 matching samples over the fit check, and the converter and settling decks stopped at ss_cold.
+
+Attempt 2: quiet nets and a shield (commit 4c75e43)
+   Bottom plates, outputs, references and inputs became quiet nets with a vdd track and a vdd spine between them and the switching nets, and a Metal4 plane lay under the guarded spines. The sets' offsets at tt fell from -2.1 and +2.3 mV to -0.52 and -0.37 mV. Still missed, in runs at one corner each: the settling fit at tt, ss_hot and ff_hot (set B's gain 1.989 at tt, residuals up to 0.58 mV), conversion 1.18 LSB at tt and 13.1 LSB at ss_hot, set A's first hold at ss_hot 10.2 mV off, and the stops at ss_cold. 0.01 fF on every node did not end the stops.
+
+Best figure: conversion 1.18 LSB at tt (``signoff sim signoff/nerpipe.toml converter --corner tt`` with the layout of commit 4c75e43, extracted, and the decks of commit fbb2a2c). The next lead is the bootstrapped switches' gate nodes, which carry 62 to 63 fF of wiring beside their 150 fF bootstrap capacitors.

@@ -178,7 +178,7 @@ The input-referred offset of the converter is set by the opamp offset over the s
 Layout
 ------
 
-The opamp and the stage core are drawn by one script, layout/stage.py, from the kit's PCells. Devices stand in rows, and every net runs on a Metal3 track in each channel between rows that it uses, with Metal2 drops from the sources and drains below, Metal4 drops from the gates and top plates above, and Metal4 spines at the sides where a net spans several channels. The p-side half of each block is on the left and the n-side half mirrors it on the right. The input pair and its cascodes are single-finger units in common-centroid order, and the sixteen capacitor units of sets A and B form a 4x4 common-centroid array inside a ring of dummy units, each capacitor's two units mirrored through the centre. Both cells pass the kit's DRC with no error and match their schematics in LVS (``signoff run signoff/opamp.toml`` and ``signoff run signoff/sccore.toml``). The benches simulate Magic's capacitance extraction of both cells, with the fingers of each transistor joined. The comparators, refsel and clockgen are not drawn and are simulated from their schematics with estimated wire loads.
+The opamp and the stage core are drawn by one script, layout/stage.py, from the kit's PCells. Devices stand in rows, and every net runs on a Metal3 track in each channel between rows that it uses, with Metal2 drops from the sources and drains below, Metal4 drops from the gates and top plates above, and Metal4 spines at the sides where a net spans several channels. The p-side half of each block is on the left and the n-side half mirrors it on the right. The input pair and its cascodes are single-finger units in common-centroid order, and the sixteen capacitor units of sets A and B form a 4x4 common-centroid array inside a ring of dummy units, each capacitor's two units mirrored through the centre. Both cells pass the kit's DRC with no error and match their schematics in LVS (``signoff run signoff/opamp.toml`` and ``signoff run signoff/sccore.toml``). Their own configurations simulate Magic's capacitance extraction of both cells, with the fingers of each transistor joined (the opamp's DC gain, the top-plate wiring of the sets). The converter's benches still simulate the opamp and the stage core from their schematics with estimated wire loads, as they do the comparators, refsel and clockgen, which are not drawn: on the extracted cells the settling fit, the conversion at ss_hot and the runs at ss_cold are not met yet (doc/failures.rst, signoff/pending). The bottom plates, outputs, references and inputs of the stage core keep a vdd track and a vdd spine between them and the switching nets, and a Metal4 plane of vcm or vss lies under the guarded Metal5 spines of the top plates and summing nodes. The nodes inside each bootstrapped switch join their channels on short Metal4 spines beside its devices.
 
 .. list-table::
    :header-rows: 1
@@ -190,10 +190,10 @@ The opamp and the stage core are drawn by one script, layout/stage.py, from the 
      - 11,588 um2
      - 83.0 x 139.6 um
    * - sccore
-     - 34,388 um2
-     - 145.2 x 236.8 um
+     - 33,462 um2
+     - 140.5 x 238.3 um
 
-The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of those runs, made locally on commit 41d33b5 from the extracted layout. The logic's area comes with the OpenROAD flow, which is not built yet.
+The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of the clean-clone CI run D, from the drawn layout. The logic's area comes with the OpenROAD flow, which is not built yet.
 
 .. figure:: layout_opamp.png
 

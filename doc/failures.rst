@@ -205,7 +205,7 @@ Notched wells and short strips in the first layouts
    The first rows failed DRC on NW.b, where a merged well took the height of its first device and taller PMOS wells stood out 0.6 um apart, and on M1.d, where a strip of a 0.15 um or 0.3 um wide transistor had 0.063 um2 of Metal1. A tap at the start of each run of wells now takes the row's height, set 1 um in at the end of a well so that its buried layer does not notch the one that the deck generates, and short strips are lengthened to 0.45 um.
 
 Extracted stage in the whole sign-off
-   The clean-clone CI run on commit 41d33b5, the first with every bench on the extracted opamp and stage core, ended SIGNOFF FAIL. These items failed, and their causes are not found yet:
+   The clean-clone CI run on commit 41d33b5, the first with every bench on the extracted opamp and stage core, ended SIGNOFF FAIL. These items failed:
 
    - conversion: 1.988 LSB at tt, 14.1 LSB at ss_hot (one input, -0.3512 V, gave code 1 against 15.12) and 1.116 LSB at ff_hot. At tt every code but the last lies 0.5 to 2 LSB high, an offset of about one LSB. The nominal matching bench fits output offsets of -2.8 mV for set A and +2.8 mV for set B, against 0.0 mV on the schematic, so the layout's differences between the p and n sides are the first suspect.
    - the converter and the settling deck at ss_cold stopped with "timestep too small", at 4.777 us and 5.752 us.
@@ -217,3 +217,15 @@ Extracted stage in the whole sign-off
 
    Two settling runs at tt split the cause between the cells (``signoff sim signoff/nerpipe.toml settling --corner tt`` on copies in which one cell was simulated from its schematic, without wire estimates). With the extracted opamp and the schematic stage core the fits gave output offsets of -0.03 and -0.04 mV and residuals up to 0.13 mV. With the schematic opamp and the extracted stage core they gave +3.2 and +2.7 mV, and set B's HP1 lay 2.7 mV off its fit, as in run C. The offsets and the error after the clear therefore come from the drawn stage core.
    Two more runs on the extracted stage core, again with the schematic opamp, narrowed it further. Magic's own netlist, with every finger a device of its own, gave the same offsets (+3.1 and +2.5 mV) and the same error in HP1 (2.6 mV), so the joining of fingers is not the cause. The project's netlist with every coupling capacitor replaced by half its value from each of its two nets to vss gave offsets of -0.05 and -0.01 mV, gains of 1.9996 and 2.0002 and residuals below 0.04 mV. The couplings between nets of the stage core, not the load that they add, make the offsets and the error after the clear. A last run that replaced only the 1,011 couplings that touch a control net (the phases, the set controls, the DAC selects and the bootstrap nodes) in the same way gave offsets of -0.05 and -0.02 mV and set B's HP1 within 0.09 mV, with set A's amplification during the clear still 0.15 mV off. Replacing instead the 58 couplings between bottom plates, outputs, references and inputs left the offsets at +3.1 and +2.1 mV. The edges of the control nets, coupled unequally into the two sides of the stage core, make the offsets and set B's error after its clear. Which control couplings do it is not found yet.
+
+   Which couplings they were was found with four nominal matching runs on copies, each with one class of the stage core's couplings to the control nets (phases, set controls, DAC selects, bootstrap nodes) replaced by halves to vss (``signoff sim signoff/nerpipe.toml matching --corner tt --samples 0``, after the plane below was drawn). With the couplings to the bottom plates replaced, the offset difference of the sets fell from -2.23 to -0.20 mV; with those to the top plates and summing nodes it stayed at -2.42 mV, with those to the outputs, references and inputs at -1.93 mV, and with those to the bootstrap nodes at -2.22 mV. The bottom plates' tracks and spines ran beside those of the switching nets: sa_p's track ran 44 um beside a_cfo_bar's (10.5 fF), fa_n's beside b_clr_bar's (6.0 fF), and, with the spines ordered by name, sa_p's spine stood beside ph2e_buf's and sa_n's beside ph1e_buf's (about 2 fF each). An edge of a top-plate switch's driver thus kicked one bottom plate of a pair just as its set sampled. A smaller part came from the phase drivers' Metal3 tracks, which crossed the guarded Metal5 spines on the side of their own spine only, 0.05 to 0.1 fF a top plate.
+
+   The fix (commit 4c75e43) makes the bottom plates, outputs, references and inputs quiet nets. Their tracks follow the guard tracks in every channel, a vdd track separates them from the tracks of the switching nets, and a vdd spine stands between their spines and the switching spines on each side. A Metal4 plane of the side's guard net lies under the guarded Metal5 spines. The couplings of a bottom plate to the switching nets fell from 16.5 and 9.9 fF (sa_p, sa_n) to 2.9 and 2.6 fF, and those of the two top plates of a set to them are now equal within 0.04 fF. The nominal matching bench fits output offsets of -0.52 and -0.37 mV (difference -0.075 mV) with a largest residual of 0.030 mV. DRC and LVS of both cells pass.
+
+   On the extracted cells of that commit these items are still not met, so the converter's benches simulate the schematic cells with their estimated wire loads again (``make wired``), and the drawn cells are judged in signoff/opamp.toml and signoff/sccore.toml (runs with ``signoff sim`` at one corner each, on 8 cores shared):
+
+   - settling: the slow record misses its 0.1 mV fit at tt (set A's gain 1.99991, set B's 1.98896, residuals 0.180 and 0.234 mV), ff_hot (set B's zero amplification after its clear 0.580 mV off) and ss_hot (set B 0.431 mV). With every coupling of the stage core to a control net replaced by halves to vss, the slow record at tt still fitted set B with a residual of 0.220 mV, so those couplings no longer explain it. At ss_hot set A's first hold of the fast record was 10.2 mV off.
+   - conversion: 1.18 LSB at tt and 13.1 LSB at ss_hot, where the second input, -0.3512 V, gave code 2 against 15.12. At both corners +0.399 V gave code 254 against 255.18.
+   - the bootstrapped switches' gate nodes carry 62 to 63 fF of wiring, against 2 fF estimated, 28 fF of it to the switch's own mid node and 21 fF to its clamp node, beside a 150 fF bootstrap capacitor. Their gate drive is therefore about a quarter lower than on the schematic, which is the first suspect for the errors at ss_hot.
+   - at ss_cold the converter, over-range and settling decks stop with "timestep too small" 2.2 ns after a falling clock edge (converter 4.677 us, over-range 1.077 us, settling 2.752 us into the slow record), where the clock generator's reset ramp crosses its inverter and the comparators start to evaluate. Runs of the slow record alone to 6 us at ss_cold (ngspice on a copy of the deck) stopped with the extracted stage core and the schematic opamp (3.752 us) and ran through with the schematic stage core and the extracted opamp. They also ran through when the stage core's couplings to the outputs were replaced by halves to vss, and when only the outputs' couplings to the bottom plates, or only those to the supplies (five capacitors), were; they stopped at other falling edges (0.752 to 5.752 us) when only the outputs' couplings to the references or to the control nets, or all couplings to the control nets or the bootstrap nodes, were. So small a change decides the stop that its cause lies in that event, not in one coupling. 0.01 fF on every node (``.option cshunt=1e-17``) let the slow record through 4 us, but the converter deck with it stopped at 0.777 us and the over-range deck ended 22.3 LSB off, so the option was not kept.
+

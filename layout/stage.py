@@ -405,11 +405,19 @@ class Block:
     wiring. Their tracks lead each channel between a track of the first guard
     net above and one of the second below, both as long as the guarded tracks.
     Their spines are the innermost, on Metal5, where the tracks of other nets
-    cross them two layers apart, with each side's guard spine next outside.
+    cross them two layers apart, with each side's guard spine next outside,
+    over a Metal4 plane of that guard net.
+
+    Quiet nets, such as the bottom plates, come next: their tracks follow the
+    guard tracks, and a track and a spine of the shield net stand between
+    them and the tracks and spines of the switching nets. Local nets, inside
+    one group of devices, join their channels on a Metal4 spine beside their
+    own devices instead of one at the side of the block.
     """
 
-    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None, quiet=(), shield=None):
+    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None, quiet=(), shield=None, local=()):
         self.canvas = canvas
+        self.local = set(local)
         self.ports = list(ports)
         self.right = set(right)
         self.rows = []
@@ -543,7 +551,8 @@ class Block:
         uses = {}
         for (channel, net) in tracks:
             uses.setdefault(net, []).append(channel)
-        spined = sorted((net for net in uses if len(uses[net]) > 1 or net in self.ports), key=self.spine_rank)
+        spined = sorted((net for net in uses if (len(uses[net]) > 1 and net not in self.local) or net in self.ports),
+                        key=self.spine_rank)
         spine_x = {}
         shield_x = {}
         offsets = {False: [], True: []}
@@ -559,6 +568,9 @@ class Block:
             pitch = GUARD_PITCH if self.spine_rank(net)[0] < 2 else SPINE_PITCH
             column.append(column[-1] + pitch if column else half + 1.0)
             spine_x[net] = column[-1] if side else -column[-1]
+
+        # Local nets join their channels on a Metal4 spine beside their own devices
+        local_x = self.local_spines(terminals, tracks, uses, spine_x)
 
         # Draw drops
         reach = {}
@@ -605,6 +617,10 @@ class Block:
         named = set()
         for (channel, net), y in sorted(tracks.items()):
             low, high = reach.get((channel, net), (None, None))
+            if net in local_x:
+                xs = local_x[net]
+                low, high = min(low, xs), max(high, xs)
+                canvas.square("Via3", xs, y, VIA)
             if net in spine_x:
                 xs = spine_x[net]
                 low = xs if low is None else min(low, xs)
@@ -632,6 +648,11 @@ class Block:
             if net in self.ports:
                 canvas.box(layer + ".pin", xs - WIRE / 2, low, xs + WIRE / 2, high)
                 canvas.label(layer + ".pin", net, xs, (low + high) / 2)
+        # Local spines
+        for net, xs in local_x.items():
+            ys = [tracks[(channel, net)] for channel in uses[net]]
+            canvas.box("Metal4", xs - WIRE / 2, min(ys) - 0.2, xs + WIRE / 2, max(ys) + 0.2)
+
         # Shield spines, between the quiet spines and the switching ones
         for side, xs in shield_x.items():
             low, high = shield_ys[side]
@@ -645,6 +666,38 @@ class Block:
         if missing:
             raise SystemExit(f"layout: ports with no device: {' '.join(missing)}")
 
+
+    def local_spines(self, terminals, tracks, uses, spine_x):
+        """Place a Metal4 spine for each local net near its drops, clear of every Metal4 drop and pad.
+
+        A side spine would take the net's tracks across half the block, and a
+        bootstrapped gate loses its drive to every femtofarad of them.
+        """
+        # Metal4 that a spine must keep clear of: up drops with their pads, and pads at every terminal
+        blocked = []
+        for channel, terminal in terminals:
+            track = tracks[(channel, terminal.net)]
+            low, high = sorted((terminal.y, track))
+            blocked.append((terminal.x, PAD / 2, low - PAD / 2, high + PAD / 2))
+        clear = WIRE / 2 + 0.25
+        placed = {}
+        for net in sorted(self.local):
+            if net in spine_x or len(uses.get(net, [])) < 2:
+                continue
+            ys = [tracks[(channel, net)] for channel in uses[net]]
+            low, high = min(ys) - 0.2, max(ys) + 0.2
+            drops = [terminal.x for _, terminal in terminals if terminal.net == net]
+            centre = sum(drops) / len(drops)
+            for step in range(4000):
+                xs = snap(centre + (step // 2 + 1) * GRID * (1 if step % 2 else -1)) if step else snap(centre)
+                free = all(abs(xs - x) >= half + clear or high < y1 or low > y2 for x, half, y1, y2 in blocked)
+                if free:
+                    break
+            else:
+                raise SystemExit(f"layout: no room for the local spine of {net}")
+            placed[net] = xs
+            blocked.append((xs, WIRE / 2, low, high))
+        return placed
 
     def plane(self, side, spine_x, tracks, uses):
         """Metal4 plane of the side's guard net under its guarded Metal5 spines.
@@ -883,6 +936,7 @@ GATES = {
 # Stage core spines on the right: the n side, set B controls, phase 1, vcm, vrefn and vss
 N_SIDE = ["ta_n", "tb_n", "sa_n", "fa_n", "sb_n", "fb_n", "outn", "sumn", "vinn"]
 BOOT_N = ["xboot_n_" + node for node in ("gate", "top", "bottom", "clamp", "mid", "knee", "slow")]
+BOOT_P = ["xboot_p_" + node for node in ("gate", "top", "bottom", "clamp", "mid", "knee", "slow")]
 CONTROLS_B = ["b_cso", "b_cso_buf", "b_cso_bar", "b_cfo", "b_cfo_buf", "b_cfo_bar", "b_clr", "b_clr_buf",
               "b_clr_bar", "b_rp", "b_rp_bar", "b_rc", "b_rc_bar", "b_rn", "b_rn_bar"]
 SHARED = ["ph1", "ph1_bar", "ph1e", "ph1e_buf", "ph1e_bar", "vcm", "vrefn", "vss"]
@@ -1205,7 +1259,8 @@ def sccore_block(canvas):
     switches, switch_right = switch_rows()
     array, array_right = array_rows()
     block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=SCCORE_ORDER,
-                  guarded=SCCORE_GUARDED, guards=SCCORE_GUARDS, quiet=SCCORE_QUIET, shield=SCCORE_SHIELD)
+                  guarded=SCCORE_GUARDED, guards=SCCORE_GUARDS, quiet=SCCORE_QUIET, shield=SCCORE_SHIELD,
+                  local=BOOT_P + BOOT_N)
     for devices in switches + array:
         block.row(devices)
     block.draw()
