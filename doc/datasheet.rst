@@ -170,8 +170,8 @@ The figures measured against the specification, with the run that made each, are
      - 9.7 mV (upper), 6.7 mV (lower), 2.5 mV (last)
      - benches/block/comparator_threshold.sp
    * - wiring on the top plates of set A and set B, extracted
-     - 75.20 fF and 77.19 fF (both sides of each set), 1.99 fF apart
-     - ``python3 -m nerpipe.plates`` on the extracted stage core (``signoff run signoff/sccore.toml``, local run on commit 41d33b5)
+     - 89.44 fF and 93.85 fF (both sides of each set), 4.41 fF apart
+     - ``python3 -m nerpipe.plates`` on the extracted stage core (``signoff run signoff/sccore.toml``, clean-clone CI run D, and the same on commit e6435ff)
 
 The input-referred offset of the converter is set by the opamp offset over the stage's noise gain and the top-plate charge injection. Over the 27 mismatch samples of the earlier converter-level matching run (schematic, before the top-plate switch was narrowed) the input-referred offset of set A had a sigma of 5.1 mV, which appears as fixed-pattern noise between columns; the stage bench with known digits has not been read for it yet.
 

@@ -99,7 +99,7 @@ The budget of 1.0 mV sigma, input-referred, is split into 0.3 mV of top-plate ch
 Parasitics of the drawn stage
 -----------------------------
 
-The figures below are read from the extracted netlists of the opamp and the stage core that ``make extracted`` writes on commit 41d33b5, as the sum of the wiring capacitance from each net to every other net (``python3 -m nerpipe.plates`` for the top plates). They are the same at every corner, and the schematic's estimates stand beside them.
+The figures below are read from the extracted netlists of the opamp and the stage core that ``make extracted`` writes on commit 41d33b5, as the sum of the wiring capacitance from each net to every other net (``python3 -m nerpipe.plates`` for the top plates). They are the same at every corner, and the schematic's estimates stand beside them. The later layout with the quiet nets' shield, the Metal4 plane and the bootstrapped switches' local spines (commit e6435ff) puts 89.44 fF on set A's two top plates and 93.85 fF on set B's, 4.41 fF apart (run D, and a local run of ``signoff run signoff/sccore.toml`` on e6435ff), and 21.7 and 20.7 fF on the gate nodes of the p-side and n-side bootstrapped switches (``make extracted``); the other rows of the table were not read again.
 
 .. list-table::
    :header-rows: 1
