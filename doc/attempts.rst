@@ -112,6 +112,6 @@ Attempt 2: quiet nets and a shield (commit 4c75e43)
    Bottom plates, outputs, references and inputs became quiet nets with a vdd track and a vdd spine between them and the switching nets, and a Metal4 plane lay under the guarded spines. The sets' offsets at tt fell from -2.1 and +2.3 mV to -0.52 and -0.37 mV. Still missed, in runs at one corner each: the settling fit at tt, ss_hot and ff_hot (set B's gain 1.989 at tt, residuals up to 0.58 mV), conversion 1.18 LSB at tt and 13.1 LSB at ss_hot, set A's first hold at ss_hot 10.2 mV off, and the stops at ss_cold. 0.01 fF on every node did not end the stops.
 
 Attempt 3: local spines in the bootstrapped switches (commit e6435ff)
-   The nodes inside each bootstrapped switch joined their channels on short Metal4 spines beside its devices instead of at the side of the block. The gate node's wiring fell from 63 to 22 fF, 7 fF of it to the bootstrap capacitor's top plate, and the first hold of the fast settling record at ss_hot came within 0.06 mV (10.2 mV before). Still missed: the slow settling record fits set B's gain at 1.989 at tt and 1.990 at ss_hot against set A's 2.000 and 1.997, with residuals of 0.243 and 0.386 mV against the 0.1 mV check (``signoff sim`` at each corner with the extracted cells).
+   The nodes inside each bootstrapped switch joined their channels on short Metal4 spines beside its devices instead of at the side of the block. The gate node's wiring fell from 63 to 22 fF, 7 fF of it to the bootstrap capacitor's top plate, and the first hold of the fast settling record at ss_hot came within 0.06 mV (10.2 mV before). Still missed: the slow settling record fits set B's gain at 1.989 at tt and 1.990 at ss_hot against set A's 2.000 and 1.997, with residuals of 0.243 and 0.386 mV against the 0.1 mV check (``signoff sim`` at each corner with the extracted cells). The converter at ss_hot gave 1.18 LSB against 13.1 LSB before, its second input now within 0.9 LSB; +0.399 V still gives code 254 against 255.18, as at tt.
 
 Best figure: conversion 1.18 LSB at tt (``signoff sim signoff/nerpipe.toml converter --corner tt`` with the layout of commit 4c75e43, extracted, and the decks of commit fbb2a2c). Set B's gain in the slow record, where each phase lasts 500 ns, is the next lead: the nominal matching bench, with 50 ns phases, fits both sets within 0.03 %.

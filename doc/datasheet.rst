@@ -193,7 +193,7 @@ The opamp and the stage core are drawn by one script, layout/stage.py, from the 
      - 33,462 um2
      - 140.5 x 238.3 um
 
-The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of the clean-clone CI run D, from the drawn layout. The logic's area comes with the OpenROAD flow, which is not built yet.
+The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of the clean-clone CI run E (commit 0b8bb16), from the drawn layout. The logic's area comes with the OpenROAD flow, which is not built yet.
 
 .. figure:: layout_opamp.png
 

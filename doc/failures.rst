@@ -229,5 +229,5 @@ Extracted stage in the whole sign-off
    - the bootstrapped switches' gate nodes carry 62 to 63 fF of wiring, against 2 fF estimated, 28 fF of it to the switch's own mid node and 21 fF to its clamp node, beside a 150 fF bootstrap capacitor. Their gate drive is therefore about a quarter lower than on the schematic, which is the first suspect for the errors at ss_hot.
    - at ss_cold the converter, over-range and settling decks stop with "timestep too small" 2.2 ns after a falling clock edge (converter 4.677 us, over-range 1.077 us, settling 2.752 us into the slow record), where the clock generator's reset ramp crosses its inverter and the comparators start to evaluate. Runs of the slow record alone to 6 us at ss_cold (ngspice on a copy of the deck) stopped with the extracted stage core and the schematic opamp (3.752 us) and ran through with the schematic stage core and the extracted opamp. They also ran through when the stage core's couplings to the outputs were replaced by halves to vss, and when only the outputs' couplings to the bottom plates, or only those to the supplies (five capacitors), were; they stopped at other falling edges (0.752 to 5.752 us) when only the outputs' couplings to the references or to the control nets, or all couplings to the control nets or the bootstrap nodes, were. So small a change decides the stop that its cause lies in that event, not in one coupling. 0.01 fF on every node (``.option cshunt=1e-17``) let the slow record through 4 us, but the converter deck with it stopped at 0.777 us and the over-range deck ended 22.3 LSB off, so the option was not kept.
 
-   The bootstrapped switches' inner nodes now join their channels on short Metal4 spines beside their devices (commit e6435ff), which took the gate node's wiring from 63 to 22 fF. A fast settling record at ss_hot cut to 0.9 us, run once with the gate node's couplings (all but the one to the capacitor's top plate) deleted and once with the new layout, put set A's first hold at +330.89 mV for +331.10 mV in both, against +341.25 mV before. Set B's gain in the slow record is still 1.989 at tt and 1.990 at ss_hot.
+   The bootstrapped switches' inner nodes now join their channels on short Metal4 spines beside their devices (commit e6435ff), which took the gate node's wiring from 63 to 22 fF. A fast settling record at ss_hot cut to 0.9 us, run once with the gate node's couplings (all but the one to the capacitor's top plate) deleted and once with the new layout, put set A's first hold at +330.89 mV for +331.10 mV in both, against +341.25 mV before. The converter at ss_hot then gave 1.18 LSB, against 13.1 LSB before; +0.399 V still gives code 254 against 255.18, as at tt. Set B's gain in the slow record is still 1.989 at tt and 1.990 at ss_hot.
 

@@ -31,7 +31,7 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 The opamp and the stage core are drawn (layout/stage.py) and judged in their own configurations, signoff/opamp.toml and signoff/sccore.toml: the kit's DRC, LVS against the schematic, and a row of the project's own on each extracted cell. The benches of `signoff run signoff/nerpipe.toml` simulate both cells from their schematics with estimated wire loads (`make wired`), as they do the comparators, refsel and clockgen, because on the extracted cells the settling fit, the conversion at ss_hot and the runs at ss_cold are not met yet (row stage-extracted of [signoff/pending](signoff/pending), doc/failures.rst, doc/attempts.rst).
 
-Run D is the clean-clone CI run (`bash .ci/run`) on commit fbb2a2c, which ended with exit 0: nerpipe SIGNOFF OPEN, with every transistor row met on the schematic and the rows of the model, the logic bench and the flow open; opamp and sccore SIGNOFF PASS. The layout of the final commit differs from that of run D in the bootstrapped switches' local spines, and its own configurations were run again locally on commit e6435ff (SIGNOFF PASS both). Run C is the clean-clone CI run on commit 41d33b5, the first with every bench on the extracted cells; the extracted rows below come from run C or, where named, from single runs (`signoff sim` with the extracted cells) on the layout of commit 4c75e43.
+Run D is the clean-clone CI run (`bash .ci/run`) on commit fbb2a2c, which ended with exit 0: nerpipe SIGNOFF OPEN, with every transistor row met on the schematic and the rows of the model, the logic bench and the flow open; opamp and sccore SIGNOFF PASS. Run E, the clean-clone CI run on commit 0b8bb16, whose layout adds the bootstrapped switches' local spines, also ended with exit 0 and gave the same figures and counts as run D, with a stage core of 33,462 um2. Run C is the clean-clone CI run on commit 41d33b5, the first with every bench on the extracted cells; the extracted rows below come from run C or, where named, from single runs (`signoff sim` with the extracted cells) on the layout of commit 4c75e43.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -47,6 +47,7 @@ Run D is the clean-clone CI run (`bash .ci/run`) on commit fbb2a2c, which ended 
 | Set A/B gain difference, sigma of 30 samples | at most 0.2 % | 0.101 | | | | D | schematic |
 | Whole converter, worst code error of 16 inputs | at most 1 LSB | 0.492 | 0.508 | 0.508 | 0.508 | D | schematic |
 | Whole converter, worst code error of 16 inputs | at most 1 LSB | 1.18 | stopped | 13.1 | | single runs, 4c75e43 | extracted |
+| Whole converter, worst code error of 16 inputs | at most 1 LSB | | | 1.18 | | single run, e6435ff | extracted |
 | Code right after an over-range input (own row) | at most 1 LSB | 0.3 | 0.3 | 0.3 | 0.3 | D | schematic |
 | comp_hi's wrong decisions around `last` (own row) | 0 | 0 | 0 | 0 | 0 | D | schematic |
 | Power of the analog supply | at most 0.8 mW | 0.318 | | | | D | schematic |
@@ -73,7 +74,7 @@ Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat
 | opamp_gain of signoff/opamp.toml, extracted | 4 | 101,764 | |
 | counted runs | 66 | 3,972,051 | 2,000,000 |
 
-The converter took 2,428 iterations a half-phase at tt, and `make check` took 65.2 minutes against 40, while four single-bench runs on the extracted cells shared the cores at the lowest priority. These limits stay open in signoff/pending; the attempts are in doc/attempts.rst.
+The converter took 2,428 iterations a half-phase at tt, and `make check` took 65.2 minutes against 40, while four single-bench runs on the extracted cells shared the cores at the lowest priority. Run E counted the same 3,972,051 iterations, and its `make check` took 60.8 minutes with one such run beside it. These limits stay open in signoff/pending; the attempts are in doc/attempts.rst.
 
 ## Getting started
 
