@@ -231,3 +231,5 @@ Extracted stage in the whole sign-off
 
    The bootstrapped switches' inner nodes now join their channels on short Metal4 spines beside their devices (commit e6435ff), which took the gate node's wiring from 63 to 22 fF. A fast settling record at ss_hot cut to 0.9 us, run once with the gate node's couplings (all but the one to the capacitor's top plate) deleted and once with the new layout, put set A's first hold at +330.89 mV for +331.10 mV in both, against +341.25 mV before. The converter at ss_hot then gave 1.18 LSB, against 13.1 LSB before; +0.399 V still gives code 254 against 255.18, as at tt. Set B's gain in the slow record is still 1.989 at tt and 1.990 at ss_hot.
 
+   Runs of the slow settling record alone at tt (ngspice on copies of the deck, layout of commit e6435ff) split set B's gain between the cells. With both cells extracted it was 1.98889. It was 1.99115 with the schematic opamp and 1.99886 with the schematic stage core, so the stage core takes it. With every coupling of the stage core replaced by halves to vss it was 1.99897. On the schematic opamp, replacing one class at a time left it between 1.991 and 1.994: the couplings of the top plates and summing nodes to any net, those among bottom plates, those of bottom plates to outputs, references and inputs, and those of the top plates to vcm. Replacing all couplings to the control nets had given 1.99791 on the layout of commit 4c75e43. With the extracted opamp, set B's fit also left 0.12 to 0.13 mV at its largest inputs even when the stage core was schematic or had no couplings.
+
