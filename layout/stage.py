@@ -603,7 +603,7 @@ class Block:
         for side, xs in shield_x.items():
             quiet = [net for net in self.quiet if net in spine_x and self.on_right(net) == side]
             ys = [tracks[(channel, net)] for net in quiet for channel in uses[net]]
-            low, high = min(ys) - 0.4, max(ys) + 0.4
+            low, high = min(ys) - 0.4, max(ys) + 0.4    # 0.4 past the last track, as the spines
             shield_ys[side] = (low, high)
             joins = [channel for channel in uses.get(self.shield, []) if low <= tracks[(channel, self.shield)] <= high]
             if not joins:
@@ -642,7 +642,7 @@ class Block:
             if self.guards and net in self.guards:
                 ys += [tracks[(channel, other)] for other in self.guarded if other in spine_x
                        and self.on_right(other) == self.on_right(net) for channel in uses[other]]
-            low, high = min(ys) - 0.4, max(ys) + 0.4
+            low, high = min(ys) - 0.4, max(ys) + 0.4    # as the guard plane
             layer = "Metal5" if net in self.guarded else "Metal4"
             canvas.box(layer, xs - WIRE / 2, low, xs + WIRE / 2, high)
             if net in self.ports:
@@ -651,7 +651,7 @@ class Block:
         # Local spines
         for net, xs in local_x.items():
             ys = [tracks[(channel, net)] for channel in uses[net]]
-            canvas.box("Metal4", xs - WIRE / 2, min(ys) - 0.2, xs + WIRE / 2, max(ys) + 0.2)
+            canvas.box("Metal4", xs - WIRE / 2, min(ys) - 0.2, xs + WIRE / 2, max(ys) + 0.2)  # 0.2 past the via, its 0.015 overlap and more
 
         # Shield spines, between the quiet spines and the switching ones
         for side, xs in shield_x.items():
@@ -679,13 +679,13 @@ class Block:
             track = tracks[(channel, terminal.net)]
             low, high = sorted((terminal.y, track))
             blocked.append((terminal.x, PAD / 2, low - PAD / 2, high + PAD / 2))
-        clear = WIRE / 2 + 0.25
+        clear = WIRE / 2 + 0.25    # 0.25 of space, above the 0.24 spacing of wide Metal4
         placed = {}
         for net in sorted(self.local):
             if net in spine_x or len(uses.get(net, [])) < 2:
                 continue
             ys = [tracks[(channel, net)] for channel in uses[net]]
-            low, high = min(ys) - 0.2, max(ys) + 0.2
+            low, high = min(ys) - 0.2, max(ys) + 0.2    # as drawn below
             drops = [terminal.x for _, terminal in terminals if terminal.net == net]
             centre = sum(drops) / len(drops)
             for step in range(4000):
