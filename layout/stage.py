@@ -642,7 +642,7 @@ class Block:
             if self.guards and net in self.guards:
                 ys += [tracks[(channel, other)] for other in self.guarded if other in spine_x
                        and self.on_right(other) == self.on_right(net) for channel in uses[other]]
-            low, high = min(ys) - 0.4, max(ys) + 0.4    # as the guard plane
+            low, high = min(ys) - 0.4, max(ys) + 0.4    # 0.4 past the last track, over its via and pad
             layer = "Metal5" if net in self.guarded else "Metal4"
             canvas.box(layer, xs - WIRE / 2, low, xs + WIRE / 2, high)
             if net in self.ports:
@@ -716,7 +716,7 @@ class Block:
         inner = min(abs(spine_x[net]) for net in nets) - GUARD_PITCH / 2
         outer = abs(spine_x[guard])
         ys = [tracks[(channel, net)] for net in nets for channel in uses[net]]
-        low, high = min(ys) - 0.4, max(ys) + 0.4
+        low, high = min(ys) - 0.4, max(ys) + 0.4    # as the spines
         x1, x2 = (inner, outer) if side else (-outer, -inner)
         plane = db.Region(db.Box(um(x1), um(low), um(x2), um(high)))
         hole = PAD + 2 * SHIELD_CLEAR
