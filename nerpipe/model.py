@@ -16,7 +16,7 @@ SAMPLE_RATE = 2e6
 POINTS = 4096
 CYCLES = 683  # prime, so the 4096 samples fall on 4096 different phases of the sine
 LEVEL_DBFS = -1.0
-RAMP_STEPS_PER_LSB = 256
+RAMP_STEPS_PER_LSB = 1024
 
 
 class ParamsError(ValueError):

@@ -245,6 +245,14 @@ def test_cli_reports_the_worst_mismatch(tmp_path, capsys):
     assert figures["missing_codes"] == 0
 
 
+@pytest.mark.parametrize("order", [[7.61, 7.42, 7.55, 7.58], [7.58, 7.55, 7.42, 7.61]])
+def test_cli_picks_the_worst_in_either_order(tmp_path, capsys, monkeypatch, order):
+    values = iter([7.7, *order])
+    monkeypatch.setattr(model, "enob", lambda params, seed=0: next(values))
+    assert model.main([str(write(tmp_path, EXAMPLE))]) == 0
+    assert "enob_mismatch_bits = 7.4200" in capsys.readouterr().out
+
+
 # Parameter file
 
 def test_example_loads(tmp_path):
@@ -307,10 +315,16 @@ def test_unknown_key_fails(tmp_path):
         model.load(write(tmp_path, data))
 
 
-def test_cli_fails_on_a_bad_file(tmp_path, capsys):
-    assert model.main([str(write(tmp_path, "{\"corner\": "))]) == 1
+@pytest.mark.parametrize("text", ["{\"corner\": ", json.dumps(EXAMPLE).replace('"vref": 0.4', '"vref": NaN'),
+                                  json.dumps(EXAMPLE).replace('"carry"', '"cary"'), ""])
+def test_cli_fails_on_a_bad_file(tmp_path, capsys, text):
+    assert model.main([str(write(tmp_path, text))]) == 1
     assert "model: error:" in capsys.readouterr().err
+
+
+def test_cli_fails_on_a_missing_file(tmp_path, capsys):
     assert model.main([str(tmp_path / "absent.json")]) == 1
+    assert "model: error:" in capsys.readouterr().err
 
 
 # Plots
