@@ -21,7 +21,7 @@ import sys
 
 import numpy as np
 
-from nerpipe import matching, waves
+from nerpipe import matching, model, waves
 
 VREF = 0.4
 NS = 1e-9
@@ -32,6 +32,12 @@ BOLTZMANN = 1.380649e-23
 INPUTS = [-0.3984, -0.3512, -0.3007, -0.2491, -0.1953, -0.1488, -0.1016, -0.0517,
           -0.0007, 0.0458, 0.1031, 0.1463, 0.2027, 0.2546, 0.3990, 0.3081]
 CHAIN = 7   # amplifications after the last first residue, set A first
+SEED = 1
+# Sigma of the A/B differences over the 30 mismatch samples of the matching rows, schematic,
+# clean-clone CI run D; the model's mismatch figures take three times these, and three times
+# the specification's limits.
+MEASURED_OFFSET_SIGMA_MV = 0.378
+MEASURED_GAIN_SIGMA_PCT = 0.101
 RESIDUE_LIMIT = 1.5e-3
 
 # Unit capacitance of cap_cmim: area and perimeter terms of the kit
@@ -388,61 +394,87 @@ def noise(folder, header, netlist, temperature):
     return totals, capacitance
 
 
-def first_residue(fitted, pixel, digit):
-    """r1 of the linear stage: set A's hold, then set B's amplification with no digit before."""
-    held = fitted.hold_gain * pixel + fitted.hold_offset
-    model = fitted.sets["B"]
-    return model.gain * held - model.dac_gain * digit * VREF + model.offset
+def parameters(fitted, timing, found, totals, corner, source):
+    """The model's parameter file, as model.parse reads it."""
+    sets = {side: {"gain": value.gain, "dac_gain": value.dac_gain, "offset": value.offset,
+                   "tau_s": timing[side][0], "slew_v_per_s": timing[side][1]}
+            for side, value in fitted.sets.items()}
+    return {"corner": corner, "source": source, "vref": VREF,
+            "hold": {"gain": fitted.hold_gain, "offset": fitted.hold_offset},
+            "sets": sets, "hold_tau_s": timing["hold"][0], "hold_slew_v_per_s": timing["hold"][1],
+            "carry": fitted.sets["A"].carry, "window_s": 48 * NS,
+            "thresholds": dict(found),
+            "noise_v": {"sample": totals["sample"], "hold": totals["hold"], "amplify": totals["amplify"]},
+            "noise_note": "estimate: kT/C of one set's capacitors at the corner's temperature, and the "
+                          "stage's differential output noise from .noise from 10 kHz to 10 GHz in the hold "
+                          "and amplify configurations; ngspice has no periodic noise analysis"}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
-    parser.add_argument("--only", choices=["stage", "comparator", "noise"], help="run one deck while designing")
-    args = parser.parse_args(argv)
+    parser.parse_args(argv)
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "build/model"))
     header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
     try:
         if not header or not netlist:
             raise BenchError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the corner's header and cells")
         temperature = float(os.environ.get("SIGNOFF_TEMP", "nan"))
-        if not math.isfinite(temperature):
-            raise BenchError("SIGNOFF_TEMP must give the corner's temperature")
+        vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+        if not (math.isfinite(temperature) and math.isfinite(vdd)):
+            raise BenchError("SIGNOFF_TEMP and SIGNOFF_VDD must give the corner's temperature and supply")
+        corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+        source = "extracted" if "parasitic" in pathlib.Path(netlist).read_text()[:20000].lower() else "schematic"
 
-        # Fit the stage and compare its first residues
-        if args.only in (None, "stage"):
-            phases = schedule()
-            run_ngspice(folder / "stage", stage_deck(phases, header, netlist))
-            record = waves.read(folder / "stage" / "stage.txt", ["vout", "vin", "ph1", "ph2", "ph1e", "ph2e"])
-            fitted = fit_stage(record, phases)
-            print(f"model: hold gain {fitted.hold_gain:.5f}  offset {fitted.hold_offset * 1e3:+.3f} mV")
-            for side, value in fitted.sets.items():
-                print(f"model: set {side} gain {value.gain:.5f}  dac gain {value.dac_gain:.5f}  "
-                      f"offset {value.offset * 1e3:+.3f} mV  largest fit residual {value.worst * 1e3:.4f} mV")
-            print(f"model: carry {fitted.sets['A'].carry * 1e3:+.4f} mV per digit before")
-            worst = 0.0
-            for pixel, digit, transistor, held in fitted.first:
-                error = first_residue(fitted, pixel, digit) - transistor
-                worst = max(worst, abs(error))
-                print(f"model: input {pixel * 1e3:+9.2f} mV  d1 {digit:+d}  r1 {transistor * 1e3:+9.3f} mV  "
-                      f"model - stage {error * 1e3:+.4f} mV")
-            timing = {side: time_constant(record, fitted.steps[side]) for side in fitted.steps}
-            for side, (tau, slope) in timing.items():
-                print(f"model: {side} tau {tau / NS:.3f} ns  slope {slope / 1e6:.1f} V/us")
-            print(f"residue_error_mv = {worst * 1e3:.4f}")
+        # Fit the stage
+        phases = schedule()
+        run_ngspice(folder / "stage", stage_deck(phases, header, netlist))
+        record = waves.read(folder / "stage" / "stage.txt", ["vout", "vin", "ph1", "ph2", "ph1e", "ph2e"])
+        fitted = fit_stage(record, phases)
+        print(f"model: hold gain {fitted.hold_gain:.5f}  offset {fitted.hold_offset * 1e3:+.3f} mV")
+        for side, value in fitted.sets.items():
+            print(f"model: set {side} gain {value.gain:.5f}  dac gain {value.dac_gain:.5f}  "
+                  f"offset {value.offset * 1e3:+.3f} mV  largest fit residual {value.worst * 1e3:.4f} mV")
+        print(f"model: carry {fitted.sets['A'].carry * 1e3:+.4f} mV per digit before")
+        timing = {side: time_constant(record, fitted.steps[side]) for side in fitted.steps}
+        for side, (tau, slope) in timing.items():
+            print(f"model: {side} tau {tau / NS:.3f} ns  slope {slope / 1e6:.1f} V/us")
 
-        if args.only in (None, "comparator"):
-            found = thresholds(folder, header, netlist, float(os.environ.get("SIGNOFF_VDD", "nan")))
-            for kind, value in found.items():
-                print(f"model: threshold {kind} {value * 1e3:+.2f} mV (nominal {NOMINAL[kind] * 1e3:+.1f})")
+        # Find the thresholds and the noise
+        found = thresholds(folder, header, netlist, vdd)
+        for kind, value in found.items():
+            print(f"model: threshold {kind} {value * 1e3:+.2f} mV (nominal {NOMINAL[kind] * 1e3:+.1f})")
+        totals, capacitance = noise(folder, header, netlist, temperature)
+        print(f"model: set capacitance {capacitance * 1e15:.1f} fF a side, kT/C {totals['sample'] * 1e3:.4f} mV")
+        print(f"model: stage output noise, hold {totals['hold'] * 1e3:.4f} mV, amplify {totals['amplify'] * 1e3:.4f} mV "
+              "(estimate from .noise)")
 
-        if args.only in (None, "noise"):
-            totals, capacitance = noise(folder, header, netlist, temperature)
-            print(f"model: set capacitance {capacitance * 1e15:.1f} fF a side, kT/C {totals['sample'] * 1e3:.4f} mV")
-            print(f"model: opamp output noise, hold {totals['hold'] * 1e3:.4f} mV, amplify {totals['amplify'] * 1e3:.4f} mV "
-                  "(estimate from .noise)")
-    except (BenchError, waves.RecordError, OSError) as error:
+        # Write the parameters and read them back as the model does
+        data = parameters(fitted, timing, found, totals, corner, source)
+        (folder / "params.json").write_text(json.dumps(data, indent=2) + "\n")
+        params = model.parse(data)
+    except (BenchError, waves.RecordError, model.ParamsError, OSError) as error:
         print(f"model: error: {error}", file=sys.stderr)
         return 1
+
+    # Compare the model's first residue with the stage's
+    worst = 0.0
+    for pixel, digit, transistor, _ in fitted.first:
+        error = float(model.first_residue(pixel, digit, params)) - transistor
+        worst = max(worst, abs(error))
+        print(f"model: input {pixel * 1e3:+9.2f} mV  d1 {digit:+d}  stage r1 {transistor * 1e3:+9.3f} mV  "
+              f"model minus stage {error * 1e3:+.4f} mV")
+    print(f"residue_error_mv = {worst * 1e3:.4f}")
+
+    # Convert the sine, nominal and with the sets pulled apart
+    print(f"model: sine at -1 dBFS, 4096 points, seed {SEED}", flush=True)
+    print(f"enob_bits = {model.enob(params, SEED):.4f}")
+    for name, offset_sigma, gain_sigma in (("mismatch", 1.0, 0.2),
+                                           ("measured_mismatch", MEASURED_OFFSET_SIGMA_MV, MEASURED_GAIN_SIGMA_PCT)):
+        values = [model.enob(model.with_mismatch(params, offset, gain), SEED)
+                  for _, offset, gain in model.mismatch_cases(offset_sigma, gain_sigma)]
+        print(f"model: three sigma of {offset_sigma} mV and {gain_sigma} %, both signs: "
+              + ", ".join(f"{value:.4f}" for value in values))
+        print(f"enob_{name}_bits = {min(values):.4f}")
     return 0
 
 
