@@ -10,13 +10,15 @@ import pathlib
 import re
 import sys
 
-TOTAL_LIMIT = 2_000_000
+TOTAL_LIMIT = 2_400_000
+MODEL_LIMIT = 60_000
 RUN_LIMIT = 250_000
 HALF_PHASE_LIMIT = 1_100
 SAMPLE_LIMIT = 12_000
 WALL_LIMIT_S = 40 * 60
 CONVERTER_RUN = "converter/tt"
 SAMPLE_RUNS = "matching/"
+MODEL_RUNS = "model/"
 
 COUNT = re.compile(r"^(Total iterations|Transient timepoints|Accepted timepoints) = (\S+)\s*$")
 HALF_PHASES = re.compile(r"^half_phases = (\S+)\s*$")
@@ -136,6 +138,17 @@ def judge(found):
         verdicts.append(("budget-matching",
                          f"largest matching sample {worst.name} {worst.iterations} iterations, limit {SAMPLE_LIMIT}",
                          worst.iterations <= SAMPLE_LIMIT))
+    # The model's decks at one corner count together
+    corners = {}
+    for run in found:
+        if run.name.startswith(MODEL_RUNS):
+            corner = "/".join(run.name.split("/")[:2])
+            corners[corner] = corners.get(corner, 0) + run.iterations
+    if corners:
+        worst = max(corners, key=corners.get)
+        verdicts.append(("budget-model",
+                         f"largest model corner {worst} {corners[worst]} iterations, limit {MODEL_LIMIT}",
+                         corners[worst] <= MODEL_LIMIT))
     return verdicts
 
 

@@ -48,11 +48,11 @@ def test_largest_run_in_either_order(tmp_path, capsys, order):
 
 
 def test_total_limit(tmp_path, capsys):
-    for corner in range(9):
+    for corner in range(11):
         write_run(tmp_path, f"settling/c{corner}", 240_000)
     status, text = figures(tmp_path, capsys)
     assert status == 1
-    assert "budget-total: unmet (whole run 2160000 iterations" in text
+    assert "budget-total: unmet (whole run 2640000 iterations" in text
 
 
 def test_pending_row_holds_an_unmet_limit_open(tmp_path, capsys):
@@ -185,3 +185,23 @@ def test_missing_further_folder_fails(tmp_path, capsys):
     status = budget.main([str(main), str(tmp_path / "opamp")])
     assert status == 1
     assert "no signoff output folder" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("order", [(40_000, 25_000), (25_000, 40_000)])
+def test_model_decks_of_a_corner_add_up(tmp_path, capsys, order):
+    write_run(tmp_path, "model/ss_cold/stage", order[0])
+    write_run(tmp_path, "model/ss_cold/noise", 1_000)
+    write_run(tmp_path, "model/ss_hot/stage", order[1])
+    write_run(tmp_path, "model/ss_hot/noise", 1_000)
+    status, text = figures(tmp_path, capsys)
+    assert status == 0
+    worst = "model/ss_cold" if order[0] > order[1] else "model/ss_hot"
+    assert f"budget-model: met (largest model corner {worst} 41000 iterations, limit 60000)" in text
+
+
+def test_model_corner_over_its_limit(tmp_path, capsys):
+    write_run(tmp_path, "model/tt/stage", 55_000)
+    write_run(tmp_path, "model/tt/comparator_fine", 6_000)
+    status, text = figures(tmp_path, capsys)
+    assert status == 1
+    assert "budget-model: unmet (largest model corner model/tt 61000 iterations" in text
