@@ -14,7 +14,7 @@ WIRED := $(patsubst cells/%,build/wired/%,$(wildcard cells/*.spice))
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures
+.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures model
 
 all: setup cosim
 
@@ -107,3 +107,10 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Run the model on the slow and hot corner's block simulations, list every code and redraw its plots
+MODEL_RUN := build/signoff/nerpipe.sim.model/spec/model/ss_hot
+
+model: setup wired
+	signoff sim signoff/nerpipe.toml model --corner ss_hot
+	$(PYTHON) -m nerpipe.model $(MODEL_RUN)/params.json --seed 1 --codes --plots doc

@@ -468,6 +468,7 @@ def main(argv=None):
     parser.add_argument("params", help="parameter file (JSON)")
     parser.add_argument("--plots", help="folder for the PNG plots")
     parser.add_argument("--seed", type=int, default=0, help="seed of the noise")
+    parser.add_argument("--codes", action="store_true", help="print the transition, DNL and INL of every code")
     parser.add_argument("--offset-sigma-mv", type=float, default=1.0, help="sigma of the input-referred A/B offset difference")
     parser.add_argument("--gain-sigma-pct", type=float, default=0.2, help="sigma of the A/B gain difference")
     args = parser.parse_args(argv)
@@ -492,6 +493,14 @@ def main(argv=None):
     print(f"inl_max_lsb = {found.inl.max():.4f}")
     print(f"inl_min_lsb = {found.inl.min():.4f}")
     print(f"missing_codes = {len(found.missing)}")
+    if args.codes:
+        # List every code: its lower transition, its width error and the INL at that transition
+        print("model: code  transition (mV)  DNL (LSB)  INL (LSB)")
+        for code in range(CODES):
+            low = f"{found.transitions[code - 1] * 1e3:+10.3f}" if code else "      none"
+            dnl = f"{found.dnl[code - 1]:+.4f}" if 0 < code < CODES - 1 else "   none"
+            inl = f"{found.inl[code - 1]:+.4f}" if code else "   none"
+            print(f"model: {code:4d}  {low}      {dnl}    {inl}")
     if found.missing:
         print(f"model: error: missing codes {' '.join(str(code) for code in found.missing)}", file=sys.stderr)
 

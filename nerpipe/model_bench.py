@@ -39,6 +39,7 @@ SEED = 1
 MEASURED_OFFSET_SIGMA_MV = 0.378
 MEASURED_GAIN_SIGMA_PCT = 0.101
 RESIDUE_LIMIT = 1.5e-3
+WINDOW = 48 * NS  # from a main phase edge to the next set's top plates opening
 
 # Unit capacitance of cap_cmim: area and perimeter terms of the kit
 CMIM_AREA = 1.5e-3   # F/m2
@@ -246,11 +247,11 @@ def fit_stage(record, phases):
     return StageFit(float(gain), float(offset), matching.fit(amplified), first, steps)
 
 
-def time_constant(record, steps, least_step=0.1, delay=4 * NS, span=3 * NS):
+def time_constant(record, steps, least_step=0.1, delay=10 * NS, span=5 * NS):
     """Median settling time constant and largest slope of the large steps of one configuration.
 
     The error to the final value is read at two instants after the phase starts, late
-    enough to be past slewing, and tau follows from their ratio.
+    enough to be past slewing and the second pole, and tau follows from their ratio.
     """
     time, vout = record["time"], record["vout"]
     taus, slopes = [], []
@@ -259,7 +260,7 @@ def time_constant(record, steps, least_step=0.1, delay=4 * NS, span=3 * NS):
             continue
         early = waves.at(time, vout, start + delay) - end
         late = waves.at(time, vout, start + delay + span) - end
-        if abs(late) > 2e-3 and early * late > 0 and abs(early) > abs(late):
+        if abs(late) > 0.2e-3 and early * late > 0 and abs(early) > abs(late):
             taus.append(span / math.log(early / late))
         chosen = (time >= start) & (time <= start + 10 * NS)
         if np.count_nonzero(chosen) > 2:
@@ -394,15 +395,30 @@ def noise(folder, header, netlist, temperature):
     return totals, capacitance
 
 
-def parameters(fitted, timing, found, totals, corner, source):
+def settled(fit, tau, window):
+    """Gain, DAC gain, offset and carry of a set once settled, from those read at speed.
+
+    An amplification starts from the output that the set sampled, so the linear
+    settling error e^(-t/tau) (T - x) is linear in x and d, and the fit at speed
+    holds it: G = (1 - e) Gs + e, Gd = (1 - e) Gds, o = (1 - e) os. The model adds
+    the settling error of each step itself, so it takes the settled values.
+    """
+    left = math.exp(-window / tau)
+    return {"gain": (fit.gain - left) / (1 - left), "dac_gain": fit.dac_gain / (1 - left),
+            "offset": fit.offset / (1 - left), "carry": fit.carry / (1 - left)}
+
+
+def parameters(fitted, timing, found, totals, corner, source, window=WINDOW):
     """The model's parameter file, as model.parse reads it."""
-    sets = {side: {"gain": value.gain, "dac_gain": value.dac_gain, "offset": value.offset,
-                   "tau_s": timing[side][0], "slew_v_per_s": timing[side][1]}
-            for side, value in fitted.sets.items()}
+    sets = {}
+    for side, value in fitted.sets.items():
+        sets[side] = settled(value, timing[side][0], window)
+        sets[side].update(tau_s=timing[side][0], slew_v_per_s=timing[side][1])
+    carry = (sets["A"].pop("carry") + sets["B"].pop("carry")) / 2
     return {"corner": corner, "source": source, "vref": VREF,
             "hold": {"gain": fitted.hold_gain, "offset": fitted.hold_offset},
             "sets": sets, "hold_tau_s": timing["hold"][0], "hold_slew_v_per_s": timing["hold"][1],
-            "carry": fitted.sets["A"].carry, "window_s": 48 * NS,
+            "carry": carry, "window_s": window,
             "thresholds": dict(found),
             "noise_v": {"sample": totals["sample"], "hold": totals["hold"], "amplify": totals["amplify"]},
             "noise_note": "estimate: kT/C of one set's capacitors at the corner's temperature, and the "

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from nerpipe import model_bench, waves
+from nerpipe import model, model_bench, waves
 
 NS = 1e-9
 VDD = 1.2
@@ -75,7 +75,7 @@ def test_fit_follows_the_sets_in_either_order():
     assert fitted.sets["A"].offset == pytest.approx(-1.5e-3, abs=2e-6)
 
 
-@pytest.mark.parametrize("taus", [(3e-9, 5e-9, 2e-9), (5e-9, 3e-9, 2.5e-9)])
+@pytest.mark.parametrize("taus", [(6e-9, 7e-9, 3e-9), (7e-9, 6e-9, 3.5e-9)])
 def test_time_constants_of_each_configuration(taus):
     phases, record = stage_record(taus=taus)
     fitted = model_bench.fit_stage(record, phases)
@@ -83,6 +83,22 @@ def test_time_constants_of_each_configuration(taus):
         found, slope = model_bench.time_constant(record, fitted.steps[side])
         assert found == pytest.approx(tau, rel=0.02)
         assert slope > 0.1 / tau
+
+
+def test_model_follows_a_slow_stage():
+    # A stage that leaves 0.1 % of each step: the model with the settled parameters and
+    # its own settling error must give back the record's first residues.
+    phases, record = stage_record(taus=(6e-9, 7e-9, 3e-9))
+    fitted = model_bench.fit_stage(record, phases)
+    timing = {side: model_bench.time_constant(record, fitted.steps[side]) for side in fitted.steps}
+    found = {"hi": 0.1, "lo": -0.1, "last": 0.0}
+    totals = {"sample": 1e-4, "hold": 1e-4, "amplify": 1e-4}
+    params = model.parse(model_bench.parameters(fitted, timing, found, totals, "tt", "schematic"))
+    assert params.sets["B"].gain == pytest.approx(1.998, abs=2e-4)
+    for pixel, digit, transistor, _ in fitted.first:
+        assert float(model.first_residue(pixel, digit, params)) == pytest.approx(transistor, abs=0.05e-3)
+    # Taking the at-speed gain as settled would count the settling twice
+    assert 1.998 - fitted.sets["B"].gain > 5 * abs(params.sets["B"].gain - 1.998)
 
 
 def test_record_cut_short_fails():
