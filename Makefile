@@ -114,3 +114,5 @@ MODEL_RUN := build/signoff/nerpipe.sim.model/spec/model/ss_hot
 model: setup wired
 	signoff sim signoff/nerpipe.toml model --corner ss_hot
 	$(PYTHON) -m nerpipe.model $(MODEL_RUN)/params.json --seed 1 --codes --plots doc
+	$(PYTHON) -m nerpipe.figures $(MODEL_RUN)/stage/stage.txt doc/stage_settling.png \
+	  --title "Stage output at ss_hot, schematic, half-phases 29 to 36"
