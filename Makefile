@@ -83,10 +83,10 @@ sim: setup cosim wired
 test: setup
 	$(PYTHON) -m pytest -q tests
 
+# Judge every configuration, so that one failure leaves the others' reports for the budget
 check: setup cosim lint test wired extracted
-	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
-	@echo "Pending (signoff/pending):"
-	@cat signoff/pending
+	@status=0; for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || status=1; done; \
+	echo "Pending (signoff/pending):"; cat signoff/pending; exit $$status
 
 # Run the block benches at the crossings of the ranges, two runs at a time, outside check
 CROSSING_CASES := ff_cold ff_hot_low sf fs ss_hot_bcs ff_cold_wcs

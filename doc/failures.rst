@@ -233,3 +233,12 @@ Extracted stage in the whole sign-off
 
    Runs of the slow settling record alone at tt (ngspice on copies of the deck, layout of commit e6435ff) split set B's gain between the cells. With both cells extracted it was 1.98889. It was 1.99115 with the schematic opamp and 1.99886 with the schematic stage core, so the stage core takes it. With every coupling of the stage core replaced by halves to vss it was 1.99897. On the schematic opamp, replacing one class at a time left it between 1.991 and 1.994: the couplings of the top plates and summing nodes to any net, those among bottom plates, those of bottom plates to outputs, references and inputs, and those of the top plates to vcm. Replacing all couplings to the control nets had given 1.99791 on the layout of commit 4c75e43. With the extracted opamp, set B's fit also left 0.12 to 0.13 mV at its largest inputs even when the stage core was schematic or had no couplings.
 
+
+Model
+-----
+
+Settling error counted twice
+   The first model took each set's gain, DAC gain and offset from the stage deck at speed and then added the incomplete-settling error of the Gustafsson model on top. An amplification starts from the output that the set sampled, so its linear settling error is linear in the input and the digit, and the fit at speed already holds it. The model bench now removes e^(-T/tau) from the fitted values (tau from the ratio of the errors at 10 and 15 ns) and hands the model the settled gain, DAC gain and offset, so each step's settling error is added once. The first-residue error at ss_hot is 0.162 mV after the fix (``signoff sim signoff/nerpipe.toml model --corner ss_hot``, schematic).
+
+Comparator reference pair as wide as its input pair
+   The planted fault that draws each comparator's reference pair 4 um wide, as wide as the input pair, was expected to move the thresholds near +-Vref and so to fail the ENOB row. On the schematic the comparator comb of the model bench put the thresholds at +-128.1 mV at tt (+-76.5 mV without the fault) and +-133.5 mV at ss_hot, because the pair whose gate sits at refn = 0.4 V works close to cut-off and does not weigh the references linearly. Thresholds of +-133.5 mV lie inside the 0 to Vref/2 = 200 mV that the 1.5-bit redundancy corrects, so the model's ENOB at ss_hot was 7.4388 bits with the fault against 7.434 without (``signoff sim signoff/nerpipe.toml model --corner ss_hot,tt`` on a copy with the patch applied), and the fault is not caught. The fault stays in the configuration as a listed miss (signoff/pending), because no honest change of the model or the design makes these thresholds cost ENOB.

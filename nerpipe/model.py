@@ -204,7 +204,7 @@ def settling_error(step, window, tau, slew):
 def finite_gain_error(open_loop_gain, feedback_factor):
     """Relative gain error 1/(1 + A beta) of a closed loop with finite opamp gain, after Gustafsson, section 6.4.
 
-    The fitted gains of the parameter file are read at speed and already hold this error,
+    The gains of the parameter file are fitted to the transistor stage and already hold this error,
     so the model never applies it.
     """
     return 1.0 / (1.0 + open_loop_gain * feedback_factor)

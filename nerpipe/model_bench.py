@@ -247,20 +247,26 @@ def fit_stage(record, phases):
     return StageFit(float(gain), float(offset), matching.fit(amplified), first, steps)
 
 
-def time_constant(record, steps, least_step=0.1, delay=10 * NS, span=5 * NS):
+def time_constant(record, steps, least_step=0.1, delay=10 * NS, span=5 * NS, resolution=0.2e-3):
     """Median settling time constant and largest slope of the large steps of one configuration.
 
-    The error to the final value is read at two instants after the phase starts, late
-    enough to be past slewing and the second pole, and tau follows from their ratio.
+    The error to the final value is read at one instant after the phase starts, late
+    enough to be past slewing and the second pole, and its envelope over the next span
+    after a further span, so that a step that rings is read by its envelope. Where that
+    envelope is below the record's resolution, the resolution stands in for it, which
+    bounds tau from above.
     """
     time, vout = record["time"], record["vout"]
     taus, slopes = [], []
     for start, begin, end in steps:
         if abs(end - begin) < least_step:
             continue
-        early = waves.at(time, vout, start + delay) - end
-        late = waves.at(time, vout, start + delay + span) - end
-        if abs(late) > 0.2e-3 and early * late > 0 and abs(early) > abs(late):
+        early = abs(waves.at(time, vout, start + delay) - end)
+        window = (time >= start + delay + span) & (time <= start + delay + 2 * span)
+        if np.count_nonzero(window) < 2 or early < 2 * resolution:
+            continue
+        late = max(float(np.max(np.abs(vout[window] - end))), resolution)
+        if early > late:
             taus.append(span / math.log(early / late))
         chosen = (time >= start) & (time <= start + 10 * NS)
         if np.count_nonzero(chosen) > 2:

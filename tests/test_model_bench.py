@@ -85,6 +85,37 @@ def test_time_constants_of_each_configuration(taus):
         assert slope > 0.1 / tau
 
 
+def ringing_steps(tau, swing=0.3, frequency=None):
+    """Steps that settle with a known envelope, ringing where a frequency is given."""
+    time = np.arange(0.0, 200.0, 0.02) * NS
+    vout = np.zeros_like(time)
+    steps = []
+    for number, start in enumerate((10 * NS, 110 * NS)):
+        end = swing if number == 0 else -swing
+        begin = 0.0 if number == 0 else swing
+        after = time >= start
+        shape = np.exp(-(time[after] - start) / tau)
+        if frequency is not None:
+            shape = shape * np.cos(2 * math.pi * frequency * (time[after] - start))
+        vout[after] = end + (begin - end) * shape
+        steps.append((start, begin, end))
+    return {"time": time, "vout": vout}, steps
+
+
+def test_time_constant_of_a_ringing_step_follows_its_envelope():
+    # At 10 ns the cosine of a 100 MHz ring is at a peak, so the envelope is read there
+    record, steps = ringing_steps(3e-9, frequency=100e6)
+    found, _ = model_bench.time_constant(record, steps)
+    assert found == pytest.approx(3e-9, rel=0.05)
+
+
+def test_time_constant_below_the_resolution_is_bounded_from_above():
+    # The first step's error falls below 0.2 mV within the envelope's span, the second's does not
+    record, steps = ringing_steps(2e-9)
+    found, _ = model_bench.time_constant(record, steps)
+    assert 2e-9 <= found < 2.3e-9
+
+
 def test_model_follows_a_slow_stage():
     # A stage that leaves 0.1 % of each step: the model with the settled parameters and
     # its own settling error must give back the record's first residues.
