@@ -14,7 +14,7 @@ WIRED := $(patsubst cells/%,build/wired/%,$(wildcard cells/*.spice))
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures model
+.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures model logic
 
 all: setup cosim
 
@@ -61,6 +61,10 @@ pictures: layout
 
 lint:
 	verilator --lint-only -Wall --top-module nerpipe_cosim $(RTL)
+
+# Run the logic bench in Verilator and the reset test in Icarus
+logic:
+	python3 -m nerpipe.logic build/logic
 
 # Follow the deck's progress lines while signoff runs it, because the run takes many minutes
 SIM_RUN := build/signoff/nerpipe.sim.converter/spec/converter/tt

@@ -14,7 +14,7 @@ The plan of nerpipe was reviewed before design work by reviewers who had only th
    * - Eight three-level decisions with code = (D + 256) >> 1 put every transition a quarter LSB early, so an ideal stage errs from -0.25 to +0.75 LSB, and with a 60 dB opamp the input -0.39908 V gives code 1 against an ideal -0.20 (1.2 LSB).
      - serious
      - The last decision is binary. The logic asserts ``last`` in HP9 and HP10, which puts comp_hi's reference pair on vcm, so b8 = (r7 > 0) and code = sum of d_i 2^(7-i) + 127 + b8, exact to 0.5 LSB. The opamp gain target rises to 72 dB at 0.2 V a side.
-     - Converter bench inputs -0.3984 V, -0.7 mV and +0.399 V (row ``conversion``). The logic bench sweep of 4096 ideal-stage inputs is pending under ``logic-bench``.
+     - Converter bench inputs -0.3984 V, -0.7 mV and +0.399 V (row ``conversion``). The logic bench (row ``logic_bench``) sweeps 4096 ideal-stage inputs in each of six comparator offset cases, random and at the corners of the RSD range, and judges every code against (v + 0.4 V)/LSB - 0.5 within 0.5 LSB.
    * - The settling bench compared each residue with a ten times slower run, so errors compounded (own error plus twice the previous difference) and past r5 the two runs decided differently.
      - serious
      - Each phase is judged against the value its own set sampled in the same fast run, error_k = v_out(early edge) - (G v_held,k - G_d d_k Vref + o), with G, G_d and o fitted for each set from a slow run of two conversions. HP2 is included.
