@@ -3,6 +3,32 @@ nerpipe datasheet
 
 nerpipe converts a held, correlated-double-sampled pixel level into an 8-bit code every 500 ns. The pixel is sampled by set A in the first half-phase of a conversion, held at gain 1 in the second, and then amplified seven times by sets A and B in turn. Each amplification gives r = 2 r' - d Vref, where d in {-1, 0, +1} comes from two comparators at +Vref/4 and -Vref/4. The eighth bit is binary, decided by the upper comparator with its reference pair moved to vcm. The logic adds the digits with redundant sign digit weights, code = sum of d_i 2^(7-i) + 127 + b8, which is exact to 0.5 LSB for an ideal stage.
 
+
+The stage core (sccore) holds both capacitor sets and their switches, the opamp is shared by them, and the two comparators and the reference selection (refsel) close the loop. The clock generator derives every phase from ``clk``, and the logic sequences the conversion and corrects the digits.
+
+.. code-block:: text
+
+             vinp/vinn (held pixel)        vrefp vrefn vcm  ibias
+                  |                              |    |      |
+           +------v------------------------------v----v------v---------+
+           | sccore: set A (bootstrapped input)  |  opamp (two-stage,  |
+           |         set B, stage switches       |<->  SC CMFB x2)     |
+           |         DAC switches, 16 cap_cmim   |                     |
+           +-----^--------------^----------------+---------+-----------+
+                 | switch       | DAC select           outp/outn
+                 | controls     |                          |
+           +-----+----+   +-----+-----+   dec_hi   +-------v--------+
+     clk ->| clockgen |-->|  refsel   |<-----------| comparator x2   |
+           +--+---^---+   | set A/B   |   dec_lo   | +Vref/4 -Vref/4 |
+              |   |       | latches   |            +-------^---------+
+              |   |       +-----+-----+                    | comp_rst
+              |   +-------------|--------------------------+
+              v   sample, hold, | decisions A/B
+                  last, clear   |
+           +--------------------v--+
+           | logic (SystemVerilog) |--> code[7:0], valid
+           +-----------------------+
+
 Operation
 ---------
 
@@ -91,6 +117,25 @@ Each delay is a kit rppd resistor into a cap_cmim capacitor, read by one inverte
 
 The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle. comp_hi's reference pair follows ``last`` only inside ph1, from 9 to 15 ns after the edge that starts HP9 until 8 to 13 ns after the next edge, so d7 keeps its +Vref/4 threshold and b8 is decided at 0.
 
+Digital interface
+~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - Timing
+   * - sampling of the pixel
+     - set A's top plates open and hold the pixel 9.6 to 10.0 ns after the falling clock edge that ends HP1 (tt)
+   * - ``code[7:0]`` and ``valid``
+     - change at the rising clock edge that starts the next conversion, 500 ns after the edge that started the sampling conversion
+   * - ``valid``
+     - high for one clock period (100 ns) after each conversion, and ``code`` holds its value until the next rising edge of ``valid``
+   * - first code after reset
+     - ``valid`` rises first at the end of the first whole conversion after ``rst_n`` rises
+   * - ``rst_n``
+     - asynchronous assertion, which sets ``sample`` and ``clear`` and clears ``code`` and ``valid``
+
 Ports
 -----
 
@@ -142,6 +187,81 @@ Blocks
      - RC delays of rppd and cap_cmim each read by one inverter, NOR-gate non-overlap with an RC lock, reset pulse, set controls and ``comp_last``
    * - logic (rtl/)
      - sequencer and correction, cosimulated in ngspice through d_cosim and Verilator
+
+Error and noise model
+---------------------
+
+Records as long as a 4096-point spectrum or a ramp through all 256 codes are too long for the transistor converter, so they come from the behavioural model in nerpipe/model.py, whose parameters are fitted to block simulations at the same corner (``make model``, or the ``model`` bench of ``signoff run``). Each set k amplifies its held residue as
+
+   y = G_k x - G_d,k d Vref + o_k
+
+with G, G_d and o fitted to the transistor stage with the comparators as load, in a stage deck of 41 half-phases that drives known digits. The fit is made at speed, so it holds the finite-gain error, and the bench removes the incomplete settling from it (e^(-T/tau), with tau read from the errors 10 and 15 ns into each phase). The model then adds each phase's settling error itself, after the settling error model of Gustafsson, *Reconfigurable Analog to Digital Converters for Low Power Wireless Applications* (doctoral thesis, KTH), section 6.4: linear settling, slewing followed by linear settling, or slewing alone, from the step, the 48 ns window, tau and the largest slope of the output. The comparators decide at the thresholds that a comb of held levels finds in the comparator itself, so an offset or a drawing fault of the comparator reaches the model. Noise is drawn for each event from a fixed seed: kT/C of the sampling capacitors (16 cap_cmim units, 220 fF a side) at every sampling, and the stage's output noise from .noise in the hold and amplify configurations. The noise figures are estimates, because ngspice has no periodic noise analysis.
+
+The model is compared with the transistors on the first residue: 16 held inputs across full scale go through the stage deck, and the largest difference between the model's r1 and the stage's is printed as ``model.residue_error_mv``. The ENOB is that of a coherent sine at -1 dBFS, 683 cycles in 4096 points, referred to full scale. It is printed with the nominal parameters and again with the sets pulled apart by three times the specification's sigma limits of the A/B offset and gain differences (1.0 mV and 0.2 %), in all four sign pairs, of which the worst is given.
+
+.. list-table:: Model figures, schematic parameters, runs M (``signoff sim signoff/nerpipe.toml model`` at each corner)
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+   * - largest first-residue difference, model against stage
+     - 0.148 mV
+     - 0.464 mV
+     - 0.162 mV
+     - 0.357 mV
+   * - comparator thresholds found by the comb
+     - +-76.5 mV
+     - +-87.3 mV
+     - +-80.1 mV
+     - +-80.1 mV
+   * - time constant of set A / set B / the hold
+     - 4.67 / 5.25 / 1.99 ns
+     - 5.72 / 6.35 / 3.43 ns
+     - 5.56 / 5.18 / 2.32 ns
+     - 3.23 / 3.30 / 2.47 ns
+   * - noise of a sampling / a hold / an amplification, output rms
+     - 0.194 / 0.669 / 0.870 mV
+     - 0.178 / 0.747 / 0.912 mV
+     - 0.212 / 0.760 / 0.963 mV
+     - 0.212 / 0.682 / 0.901 mV
+   * - ENOB, nominal
+     - 7.517 bits
+     - 7.450 bits
+     - 7.434 bits
+     - 7.498 bits
+   * - ENOB, A/B differences at three times the sigma limits, worst sign
+     - 7.360 bits
+     - 7.294 bits
+     - 7.257 bits
+     - 7.325 bits
+   * - ENOB, A/B differences at three times the sigma measured by the matching bench (0.378 mV, 0.101 %)
+     - 7.470 bits
+     - 7.410 bits
+     - 7.383 bits
+     - 7.439 bits
+
+The comb's thresholds lie 13 to 24 mV inside the nominal +-100 mV, closer to zero than the 90 to 99 mV that the block bench benches/block/comparator_threshold.sp reads from a ramp with one decision every 10 ns through 1 kOhm. The comb decides once, from a level held through the stage output's 100 Ohm and 0.4 pF, after a 3 ns reset. What makes the two differ has not been traced. Both lie well inside the 0 to 200 mV that the redundancy corrects.
+
+The noise takes most of the 0.5 bit between the ideal 7.97 bits of an 8-bit quantizer at -1 dBFS and the model's figure. The ENOB row of the specification (7.2 bits at ss_cold and ss_hot) is met. Its stretch of 7.5 bits is met at tt only and missed at ss_cold and ss_hot.
+
+.. figure:: model_transfer.png
+
+   Transfer curve of the model at ss_hot, schematic parameters (``make model``).
+
+.. figure:: model_dnl_inl.png
+
+   DNL and INL of all 256 codes at ss_hot, from a noiseless ramp of 1024 steps an LSB through the model (``make model``). DNL lies within -0.034 to +0.064 LSB and INL within +-0.062 LSB, with no missing code.
+
+.. figure:: model_spectrum.png
+
+   Spectrum of the model at ss_hot, -1 dBFS, 4096 points, noise seed 1 (``make model``).
+
+.. figure:: stage_settling.png
+
+   Differential output of the transistor stage at ss_hot in half-phases 29 to 36 of the model's stage deck, schematic (``make model``). The grey lines mark the early phase edges, where each residue is taken.
 
 Results
 -------

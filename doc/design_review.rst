@@ -30,7 +30,7 @@ The plan of nerpipe was reviewed before design work by reviewers who had only th
    * - The ENOB table counted kT/C once, although the pixel is sampled twice at gain 1 and the hold adds opamp noise, and gain errors of set B and finite gain add coherently.
      - serious for the stretch row
      - Noise is budgeted for each sampling event from .noise, hold included. The model prints the ENOB with nominal slow-corner figures and with the A/B differences at three times their limits, both signs.
-     - Pending under ``model`` (the model and its kT/C-only test of 7.93 bits are not built yet).
+     - The ``model`` bench (rows ``model_residue`` and ``enob``), whose noise comes from .noise of the stage in the hold and amplify configurations and from kT/C at every sampling, and ``tests/test_model.py``, where kT/C alone gives 7.93 bits.
    * - A 2 us start-up in every transient doubles a matching sample to 3 CPU-minutes, and the slow settling run was not counted.
      - minor
      - Every deck but startup starts from .ic values on the CMFB nodes and is settled within 0.5 us. The slow fit runs two conversions. CI prints each bench run's time.
