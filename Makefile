@@ -14,7 +14,7 @@ WIRED := $(patsubst cells/%,build/wired/%,$(wildcard cells/*.spice))
 # Benches run python3 from the project's own environment.
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures model
+.PHONY: all setup cosim sim test check lint clean crossings layout extracted wired pictures model flow
 
 all: setup cosim
 
@@ -58,6 +58,10 @@ build/wired/%.spice: cells/%.spice nerpipe/wires.py
 pictures: layout
 	$(LAYOUT_PYTHON) layout/render.py build/layout/opamp.gds doc/layout_opamp.png
 	$(LAYOUT_PYTHON) layout/render.py build/layout/sccore.gds doc/layout_sccore.png
+
+# Take the logic through the kit's OpenROAD flow and print its figures
+flow:
+	bash flow/run.sh build/flow
 
 lint:
 	verilator --lint-only -Wall --top-module nerpipe_cosim $(RTL)

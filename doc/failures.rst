@@ -233,3 +233,8 @@ Extracted stage in the whole sign-off
 
    Runs of the slow settling record alone at tt (ngspice on copies of the deck, layout of commit e6435ff) split set B's gain between the cells. With both cells extracted it was 1.98889. It was 1.99115 with the schematic opamp and 1.99886 with the schematic stage core, so the stage core takes it. With every coupling of the stage core replaced by halves to vss it was 1.99897. On the schematic opamp, replacing one class at a time left it between 1.991 and 1.994: the couplings of the top plates and summing nodes to any net, those among bottom plates, those of bottom plates to outputs, references and inputs, and those of the top plates to vcm. Replacing all couplings to the control nets had given 1.99791 on the layout of commit 4c75e43. With the extracted opamp, set B's fit also left 0.12 to 0.13 mV at its largest inputs even when the stage core was schematic or had no couplings.
 
+Logic flow
+----------
+
+Both slacks read as zero
+   The first timing script of the routed logic wrote 0.0000 for the worst setup and hold slack at every corner, which the slack rows would have passed. It called OpenSTA's internal ``sta::worst_slack_cmd``, which returns seconds, so four decimals printed 4.5 ns as zero. The script now calls ``sta::worst_slack -max`` and ``-min``, and the parser fails on a corner whose slack is missing, not a number or unbounded.
