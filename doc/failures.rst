@@ -242,3 +242,9 @@ Settling error counted twice
 
 Comparator reference pair as wide as its input pair
    The planted fault that draws each comparator's reference pair 4 um wide, as wide as the input pair, was expected to move the thresholds near +-Vref and so to fail the ENOB row. On the schematic the comparator comb of the model bench put the thresholds at +-128.1 mV at tt (+-76.5 mV without the fault) and +-133.5 mV at ss_hot, because the pair whose gate sits at refn = 0.4 V works close to cut-off and does not weigh the references linearly. Thresholds of +-133.5 mV lie inside the 0 to Vref/2 = 200 mV that the 1.5-bit redundancy corrects, so the model's ENOB at ss_hot was 7.4388 bits with the fault against 7.434 without (``signoff sim signoff/nerpipe.toml model --corner ss_hot,tt`` on a copy with the patch applied), and the fault is not caught. The fault stays in the configuration as a listed miss (signoff/pending), because no honest change of the model or the design makes these thresholds cost ENOB.
+
+Logic flow
+----------
+
+Both slacks read as zero
+   The first timing script of the routed logic wrote 0.0000 for the worst setup and hold slack at every corner, which the slack rows would have passed. It called OpenSTA's internal ``sta::worst_slack_cmd``, which returns seconds, so four decimals printed 4.5 ns as zero. The script now calls ``sta::worst_slack -max`` and ``-min``, and the parser fails on a corner whose slack is missing, not a number or unbounded.
