@@ -89,7 +89,7 @@ sim: setup cosim wired
 	exit $$status
 
 test: setup
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rx tests
 
 # Judge every configuration, so that one failure leaves the others' reports for the budget
 check: setup cosim lint test wired extracted

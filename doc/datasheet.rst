@@ -134,7 +134,9 @@ Digital interface
    * - first code after reset
      - ``valid`` rises first at the end of the first whole conversion after ``rst_n`` rises
    * - ``rst_n``
-     - asynchronous assertion, which sets ``sample`` and ``clear`` and clears ``code`` and ``valid``
+     - asserted asynchronously, which sets ``sample`` and ``clear`` and clears ``code`` and ``valid``, and released 1 to 15 ns after a rising edge of ``clk``, where the flow times its recovery and removal
+   * - ``code[7:0]`` and ``valid`` settled
+     - within 50 ns of the rising edge that changes them (the flow's output budget), for the column readout to take at the next rising edge
 
 Ports
 -----
@@ -266,7 +268,225 @@ The noise takes most of the 0.5 bit between the ideal 7.97 bits of an 8-bit quan
 Results
 -------
 
-The figures measured against the specification, with the run that made each, are in the results table of the README. The benches below give these further figures, from the schematic unless a row says extracted, at typical unless a row names another corner. The opamp's unity-gain frequency is read from its differential gain with the whole stage and both comparators as its load, in the amplify configuration.
+Every figure below names its run and its source. Run D is the clean-clone CI run on commit fbb2a2c, and run C the one on commit 41d33b5, the first with every bench on the extracted cells. Run M is the model bench alone at each corner (schematic parameters, commits df88940 and 2366bce), run L the logic bench and reset test (commit 59cfc63), and run R the logic's flow (commit ca50b20). Rows marked own are the project's rows beside the specification's.
+
+.. list-table:: Rows of the specification and the project's own rows at each corner
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_hot
+     - Run
+     - Source
+   * - Residue own settling error
+     - at most 1.5 mV
+     - 0.094
+     - 0.317
+     - 0.311
+     - 0.092
+     - D
+     - schematic
+   * - Residue own settling error
+     - at most 1.5 mV
+     - no value: slow fit 0.234 mV off
+     - stopped
+     - no value: slow fit 0.431 mV off
+     - no value: slow fit 0.580 mV off
+     - single runs, 4c75e43
+     - extracted
+   * - Opamp DC gain, over +-0.2 V a side
+     - at least 60 dB
+     - 78.5
+     - 79.3
+     - 75.1
+     - 74.4
+     - D
+     - schematic
+   * - Opamp DC gain, over +-0.2 V a side
+     - at least 60 dB
+     - 77.9
+     - 78.7
+     - 74.2
+     - 73.9
+     - C
+     - extracted
+   * - Phase margin, hold and amplify, on the real stage
+     - at least 60 deg
+     - 73.5
+     - 81.6
+     - 79.3
+     - 66.5
+     - D
+     - schematic
+   * - CMFB phase margin
+     - at least 45 deg
+     - 86.4
+     - 87.8
+     - 85.1
+     - 84.3
+     - D
+     - schematic
+   * - First-stage common-mode loop phase margin (own row)
+     - at least 45 deg
+     - 99.9
+     - 98.0
+     - 93.9
+     - 97.3
+     - D
+     - schematic
+   * - Start-up of the output common mode
+     - at most 2 us
+     - 0.224
+     - 0.324
+     - 0.224
+     - 0.174
+     - D
+     - schematic
+   * - Set A/B offset difference, sigma of 30 samples, input-referred
+     - at most 1.0 mV
+     - 0.378
+     -
+     -
+     -
+     - D
+     - schematic
+   * - Set A/B gain difference, sigma of 30 samples
+     - at most 0.2 %
+     - 0.101
+     -
+     -
+     -
+     - D
+     - schematic
+   * - Whole converter, worst code error of 16 inputs
+     - at most 1 LSB
+     - 0.492
+     - 0.508
+     - 0.508
+     - 0.508
+     - D
+     - schematic
+   * - Whole converter, worst code error of 16 inputs
+     - at most 1 LSB
+     - 1.18
+     - stopped
+     - 13.1
+     -
+     - single runs, 4c75e43
+     - extracted
+   * - Whole converter, worst code error of 16 inputs
+     - at most 1 LSB
+     -
+     -
+     - 1.18
+     -
+     - single run, e6435ff
+     - extracted
+   * - Code right after an over-range input (own row)
+     - at most 1 LSB
+     - 0.3
+     - 0.3
+     - 0.3
+     - 0.3
+     - D
+     - schematic
+   * - comp_hi's wrong decisions around ``last`` (own row)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+     - D
+     - schematic
+   * - Power of the analog supply
+     - at most 0.8 mW
+     - 0.318
+     -
+     -
+     -
+     - D
+     - schematic
+   * - Opamp DC gain in its own configuration (own row of signoff/opamp.toml)
+     - at least 72 dB
+     - 77.9
+     - 78.7
+     - 74.2
+     - 73.9
+     - D
+     - extracted
+   * - Difference of the top-plate wiring of sets A and B (own row of signoff/sccore.toml)
+     - at most 5 fF
+     - 4.407
+     -
+     -
+     -
+     - D
+     - extracted
+   * - First-residue difference, model against the transistor stage
+     - at most 1.5 mV
+     - 0.148
+     - 0.464
+     - 0.162
+     - 0.357
+     - M
+     - model against schematic
+   * - ENOB at -1 dBFS, 4096 points (model)
+     - at least 7.2 bits at ss_cold and ss_hot
+     - 7.517
+     - 7.450
+     - 7.434
+     - 7.498
+     - M
+     - model, schematic parameters
+   * - ENOB with the A/B differences at three times their sigma limits, worst sign (model)
+     -
+     - 7.360
+     - 7.294
+     - 7.257
+     - 7.325
+     - M
+     - model, schematic parameters
+
+.. list-table:: Rows of the logic
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Run
+     - Source
+   * - Logic bench failures, 4096 inputs in each of six comparator offset cases
+     - 0
+     - 0
+     - L
+     - RTL, Verilator
+   * - Output bits unknown after reset
+     - 0
+     - 0
+     - L
+     - RTL, Icarus
+   * - Routing violations of the logic
+     - 0
+     - 0
+     - R
+     - routed logic
+   * - Worst setup and hold slack, slow library, 5 % derate
+     - at least 0 ns
+     - 0.639 ns (hold)
+     - R
+     - routed logic
+   * - Worst setup and hold slack, fast library, 5 % derate
+     - at least 0 ns
+     - 0.209 ns (hold)
+     - R
+     - routed logic
+
+The ENOB row is judged at ss_cold and ss_hot, where its stretch of 7.5 bits is missed. The converter's benches simulate the opamp and the stage core from their schematics with estimated wire loads, because on the extracted cells the settling fit, the conversion at ss_hot and the runs at ss_cold are not met yet.
+
+The benches below give these further figures, from the schematic unless a row says extracted, at typical unless a row names another corner. The opamp's unity-gain frequency is read from its differential gain with the whole stage and both comparators as its load, in the amplify configuration.
 
 .. list-table::
    :header-rows: 1
@@ -313,7 +533,32 @@ The opamp and the stage core are drawn by one script, layout/stage.py, from the 
      - 33,462 um2
      - 140.5 x 238.3 um
 
-The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of the clean-clone CI run E (commit 0b8bb16), from the drawn layout. The logic's area comes with the OpenROAD flow, which is not built yet.
+The areas are the ``opamp.area_um2`` and ``sccore.area_um2`` figures of the clean-clone CI run E (commit 0b8bb16), from the drawn layout.
+
+Area and power
+~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Area
+     - Power at typical
+     - Source
+   * - opamp and stage core, drawn
+     - 45,050 um2 (11,588 and 33,462 um2)
+     - 0.318 mW of the analog supply, with the comparators, refsel and clockgen
+     - area from the drawn layout (run E), power from the converter bench (``converter.power_mw``, run D, schematic)
+   * - comparators, refsel and clockgen
+     - not drawn
+     - in the analog supply above
+     - schematic
+   * - logic
+     - 5,004 um2 of standard cells in a block of 136.25 x 136.25 um
+     - 0.034 mW
+     - routed logic, the flow's typical library with OpenSTA's default switching activity (``flow.area_um2`` and ``flow.power_mw``, run R)
+
+The analog supply and the logic take 0.352 mW together, against the specification's 0.8 mW for the analog supply at typical. The logic runs the kit's stock OpenROAD flow on the ihp-sg13g2 platform with a 10 MHz clock, registers on both edges, and the slow and fast libraries with a 5 % derate (``make flow``, flow/run.sh). Its hold margin of 0.2 ns added hold buffers, because the fast library's hold slack was 0.099 ns with 0.1 ns.
 
 .. figure:: layout_opamp.png
 

@@ -53,9 +53,23 @@ Run D is the clean-clone CI run (`bash .ci/run`) on commit fbb2a2c, which ended 
 | Power of the analog supply | at most 0.8 mW | 0.318 | | | | D | schematic |
 | Opamp DC gain in its own configuration (own row of signoff/opamp.toml) | at least 72 dB | 77.9 | 78.7 | 74.2 | 73.9 | D | extracted |
 | Difference of the top-plate wiring of sets A and B (own row of signoff/sccore.toml) | at most 5 fF | 4.407 | | | | D | extracted |
-| ENOB (model) | at least 7.2 bits | not built | | | | | |
+| First-residue difference, model against the transistor stage | at most 1.5 mV | 0.148 | 0.464 | 0.162 | 0.357 | M | model against schematic |
+| ENOB at -1 dBFS, 4096 points (model) | at least 7.2 bits at ss_cold and ss_hot | 7.517 | 7.450 | 7.434 | 7.498 | M | model, schematic parameters |
+| ENOB with the A/B differences at three times their sigma limits, worst sign (model) | | 7.360 | 7.294 | 7.257 | 7.325 | M | model, schematic parameters |
 
-Both drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted fault of a capacitor unit wired to the wrong set is caught by LVS (run D). The Miller fault was caught in run D on the schematic (phase margin 18.3 to 27.6 deg). The power row covers the analog supply, which feeds every transistor block, and the logic's power will come from the OpenROAD flow's power report once the logic is taken through that flow, which is not built yet. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way, the losses of the layout among them, in [doc/failures.rst](doc/failures.rst).
+Run M is the model bench alone (`signoff sim signoff/nerpipe.toml model --corner ...`, schematic): tt and ss_cold on commit df88940, ss_hot and ff_hot on commit 2366bce. The ENOB row is judged at ss_cold and ss_hot. Its stretch of 7.5 bits is missed there, by 0.05 and 0.07 bit, and stays printed as a missed stretch row. The logic is judged without analog corners:
+
+| Row | Limit | Figure | Run | Source |
+|---|---|---|---|---|
+| Logic bench failures, 4096 inputs in each of six comparator offset cases | 0 | 0 | L | RTL, Verilator |
+| Output bits unknown after reset | 0 | 0 | L | RTL, Icarus |
+| Routing violations of the logic | 0 | 0 | R | routed logic |
+| Worst setup and hold slack, slow library, 5 % derate | at least 0 ns | 0.639 ns (hold) | R | routed logic |
+| Worst setup and hold slack, fast library, 5 % derate | at least 0 ns | 0.209 ns (hold) | R | routed logic |
+
+Run L is `signoff sim signoff/nerpipe.toml logic` on commit 59cfc63 and run R is `signoff sim signoff/nerpipe.toml flow` on commit ca50b20. The planted RSD weight shifted by one bit fails 15,017 of the logic bench's 24,576 codes (signoff's fault check on that fault alone, commit 59cfc63).
+
+Both drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted fault of a capacitor unit wired to the wrong set is caught by LVS (run D). The Miller fault was caught in run D on the schematic (phase margin 18.3 to 27.6 deg). The power row covers the analog supply, which feeds every transistor block. The routed logic takes 0.034 mW more at typical (run R, OpenSTA's default switching activity), so the IP takes 0.352 mW in all. The planted comparator reference pair as wide as its input pair is not caught: it moves the thresholds to +-128.1 mV at tt and +-133.5 mV at ss_hot, which the redundancy still corrects, so the model's ENOB does not fall (7.439 bits at ss_hot). It stays in the configuration as a listed miss in signoff/pending. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way, the losses of the layout among them, in [doc/failures.rst](doc/failures.rst).
 
 ### Simulation budget
 
@@ -88,11 +102,15 @@ make check    # the tests, then signoff run on every configuration in signoff/, 
 | Tool | Used for |
 |---|---|
 | ngspice 45 with XSPICE and d_cosim | every bench |
-| Verilator and g++ | the logic in d_cosim (`ngspice vlnggen`) |
+| Verilator and g++ | the logic in d_cosim (`ngspice vlnggen`) and the logic bench |
 | IHP SG13G2 PDK under `$PDK_ROOT` | device models |
 | `signoff` | sign-off of every configuration in signoff/, with the kit's KLayout DRC deck, Magic and netgen for the drawn cells |
 | KLayout's Python module (`klayout`, under `$PYTHON_EXE`) | the layout script and its pictures |
-| Python 3 with venv | measurement code and its tests (numpy and pytest are installed into build/venv) |
+| Icarus Verilog | the reset test of the logic |
+| Yosys, OpenROAD and OpenROAD-flow-scripts under `$FLOW_HOME` | the logic's flow on the ihp-sg13g2 platform (`make flow`) |
+| Python 3 with venv | measurement code, the model and their tests (numpy, pytest and matplotlib are installed into build/venv) |
+
+Further targets run parts of the sign-off alone: `make model` fits the model at ss_hot, lists the transition, DNL and INL of all 256 codes and redraws the datasheet's curves, `make logic` runs the logic bench and the reset test, and `make flow` takes the logic through the OpenROAD flow.
 
 `signoff run signoff/nerpipe.toml` judges every row of the specification at every corner. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in [signoff/pending](signoff/pending), each with its reason. While designing, `signoff sim signoff/nerpipe.toml BENCH --corner tt` runs one bench at one corner.
 
@@ -102,8 +120,9 @@ make check    # the tests, then signoff run on every configuration in signoff/, 
 |---|---|
 | cells/ | one SPICE subcircuit a block; stage.spice and nerpipe.spice are the levels above; the drawn cells keep their estimated wire loads in `*wire` lines, which `make wired` turns into elements under build/wired/ for the converter's benches |
 | rtl/ | sequencer and correction logic, and its d_cosim wrapper |
+| flow/ | the logic's OpenROAD flow: its script, settings and constraints |
 | layout/ | the script that draws the opamp and the stage core (`make layout`), the pictures' script (`make pictures`) and the extraction settings |
-| benches/ | ngspice decks judged by signoff, and block-alone decks under benches/block/ |
-| nerpipe/ | measurement code run after the decks |
+| benches/ | ngspice decks judged by signoff, block-alone decks under benches/block/, and the logic bench and reset test under benches/logic/ |
+| nerpipe/ | measurement code run after the decks, the behavioural model and its bench |
 | tests/ | tests of the measurement code |
 | signoff/ | the locked limits, the configurations and the pending list |
