@@ -60,7 +60,8 @@ def test_garbled_reset_output_fails(text):
 
 def test_unreset_register_is_counted(tmp_path):
     # The case leaves hold without a reset, so exactly one output bit stays unknown
-    assert logic.reset_test(tmp_path, CASES / "logic_unreset.sv") == {"unknown_after_reset": 1}
+    rtl = patched_logic(tmp_path, CASES / "logic_unreset.patch")
+    assert logic.reset_test(tmp_path, rtl) == {"unknown_after_reset": 1}
 
 
 def test_code_one_high_fails_every_code(tmp_path):
