@@ -201,7 +201,7 @@ with G, G_d and o fitted to the transistor stage with the comparators as load, i
 
 The model is compared with the transistors on the first residue: 16 held inputs across full scale go through the stage deck, and the largest difference between the model's r1 and the stage's is printed as ``model.residue_error_mv``. The ENOB is that of a coherent sine at -1 dBFS, 683 cycles in 4096 points, referred to full scale. It is printed with the nominal parameters and again with the sets pulled apart by three times the specification's sigma limits of the A/B offset and gain differences (1.0 mV and 0.2 %), in all four sign pairs, of which the worst is given.
 
-.. list-table:: Model figures, schematic parameters, runs M (``signoff sim signoff/nerpipe.toml model`` at each corner)
+.. list-table:: Model figures, schematic parameters, run F (the ``model`` bench of ``signoff run signoff/nerpipe.toml``)
    :header-rows: 1
 
    * - Figure
@@ -211,7 +211,7 @@ The model is compared with the transistors on the first residue: 16 held inputs 
      - ff_hot
    * - largest first-residue difference, model against stage
      - 0.148 mV
-     - 0.464 mV
+     - 0.465 mV
      - 0.162 mV
      - 0.357 mV
    * - comparator thresholds found by the comb
@@ -220,8 +220,8 @@ The model is compared with the transistors on the first residue: 16 held inputs 
      - +-80.1 mV
      - +-80.1 mV
    * - time constant of set A / set B / the hold
-     - 4.67 / 5.25 / 1.99 ns
-     - 5.72 / 6.35 / 3.43 ns
+     - 3.43 / 4.29 / 1.68 ns
+     - 4.54 / 5.10 / 2.91 ns
      - 5.56 / 5.18 / 2.32 ns
      - 3.23 / 3.30 / 2.47 ns
    * - noise of a sampling / a hold / an amplification, output rms
@@ -236,7 +236,7 @@ The model is compared with the transistors on the first residue: 16 held inputs 
      - 7.498 bits
    * - ENOB, A/B differences at three times the sigma limits, worst sign
      - 7.360 bits
-     - 7.294 bits
+     - 7.295 bits
      - 7.257 bits
      - 7.325 bits
    * - ENOB, A/B differences at three times the sigma measured by the matching bench (0.378 mV, 0.101 %)
@@ -268,7 +268,7 @@ The noise takes most of the 0.5 bit between the ideal 7.97 bits of an 8-bit quan
 Results
 -------
 
-Every figure below names its run and its source. Run D is the clean-clone CI run on commit fbb2a2c, and run C the one on commit 41d33b5, the first with every bench on the extracted cells. Run M is the model bench alone at each corner (schematic parameters, commits df88940 and 2366bce), run L the logic bench and reset test (commit 59cfc63), and run R the logic's flow (commit ca50b20). Rows marked own are the project's rows beside the specification's.
+Every figure below names its run and its source. Run D is the clean-clone CI run on commit fbb2a2c, and run C the one on commit 41d33b5, the first with every bench on the extracted cells. Run F is the clean-clone CI run on commit ac330bb, which gave the same transistor figures as run D and the figures of the model, the logic bench, the reset test and the logic's flow. Rows marked own are the project's rows beside the specification's.
 
 .. list-table:: Rows of the specification and the project's own rows at each corner
    :header-rows: 1
@@ -428,10 +428,10 @@ Every figure below names its run and its source. Run D is the clean-clone CI run
    * - First-residue difference, model against the transistor stage
      - at most 1.5 mV
      - 0.148
-     - 0.464
+     - 0.465
      - 0.162
      - 0.357
-     - M
+     - F
      - model against schematic
    * - ENOB at -1 dBFS, 4096 points (model)
      - at least 7.2 bits at ss_cold and ss_hot
@@ -439,15 +439,15 @@ Every figure below names its run and its source. Run D is the clean-clone CI run
      - 7.450
      - 7.434
      - 7.498
-     - M
+     - F
      - model, schematic parameters
    * - ENOB with the A/B differences at three times their sigma limits, worst sign (model)
      -
      - 7.360
-     - 7.294
+     - 7.295
      - 7.257
      - 7.325
-     - M
+     - F
      - model, schematic parameters
 
 .. list-table:: Rows of the logic
@@ -461,27 +461,27 @@ Every figure below names its run and its source. Run D is the clean-clone CI run
    * - Logic bench failures, 4096 inputs in each of six comparator offset cases
      - 0
      - 0
-     - L
+     - F
      - RTL, Verilator
    * - Output bits unknown after reset
      - 0
      - 0
-     - L
+     - F
      - RTL, Icarus
    * - Routing violations of the logic
      - 0
      - 0
-     - R
+     - F
      - routed logic
    * - Worst setup and hold slack, slow library, 5 % derate
      - at least 0 ns
      - 0.639 ns (hold)
-     - R
+     - F
      - routed logic
    * - Worst setup and hold slack, fast library, 5 % derate
      - at least 0 ns
      - 0.209 ns (hold)
-     - R
+     - F
      - routed logic
 
 The ENOB row is judged at ss_cold and ss_hot, where its stretch of 7.5 bits is missed. The converter's benches simulate the opamp and the stage core from their schematics with estimated wire loads, because on the extracted cells the settling fit, the conversion at ss_hot and the runs at ss_cold are not met yet.
@@ -556,7 +556,7 @@ Area and power
    * - logic
      - 5,004 um2 of standard cells in a block of 136.25 x 136.25 um
      - 0.034 mW
-     - routed logic, the flow's typical library with OpenSTA's default switching activity (``flow.area_um2`` and ``flow.power_mw``, run R)
+     - routed logic, the flow's typical library with OpenSTA's default switching activity (``flow.area_um2`` and ``flow.power_mw``, run F)
 
 The analog supply and the logic take 0.352 mW together, against the specification's 0.8 mW for the analog supply at typical. The logic runs the kit's stock OpenROAD flow on the ihp-sg13g2 platform with a 10 MHz clock, registers on both edges, and the slow and fast libraries with a 5 % derate (``make flow``, flow/run.sh). Its hold margin of 0.2 ns added hold buffers, because the fast library's hold slack was 0.099 ns with 0.1 ns.
 

@@ -31,7 +31,7 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 The opamp and the stage core are drawn (layout/stage.py) and judged in their own configurations, signoff/opamp.toml and signoff/sccore.toml: the kit's DRC, LVS against the schematic, and a row of the project's own on each extracted cell. The benches of `signoff run signoff/nerpipe.toml` simulate both cells from their schematics with estimated wire loads (`make wired`), as they do the comparators, refsel and clockgen, because on the extracted cells the settling fit, the conversion at ss_hot and the runs at ss_cold are not met yet (row stage-extracted of [signoff/pending](signoff/pending), doc/failures.rst, doc/attempts.rst).
 
-Run D is the clean-clone CI run (`bash .ci/run`) on commit fbb2a2c, which ended with exit 0: nerpipe SIGNOFF OPEN, with every transistor row met on the schematic and the rows of the model, the logic bench and the flow open; opamp and sccore SIGNOFF PASS. Run E, the clean-clone CI run on commit 0b8bb16, whose layout adds the bootstrapped switches' local spines, also ended with exit 0 and gave the same figures and counts as run D, with a stage core of 33,462 um2. Run C is the clean-clone CI run on commit 41d33b5, the first with every bench on the extracted cells; the extracted rows below come from run C or, where named, from single runs (`signoff sim` with the extracted cells) on the layout of commit 4c75e43.
+Run F is the clean-clone CI run (`bash .ci/run`, with an empty HOME) on commit ac330bb, which ended with exit 0: nerpipe SIGNOFF OPEN, with every row of the specification met (20 of 20 items) and only the planted comparator reference fault uncaught, a listed miss; opamp and sccore SIGNOFF PASS. It gave the same transistor figures as run D, and the model, logic and flow figures below. Run D is the clean-clone CI run on commit fbb2a2c, which ended with exit 0: nerpipe SIGNOFF OPEN, with every transistor row met on the schematic and the rows of the model, the logic bench and the flow open; opamp and sccore SIGNOFF PASS. Run E, the clean-clone CI run on commit 0b8bb16, whose layout adds the bootstrapped switches' local spines, also ended with exit 0 and gave the same figures and counts as run D, with a stage core of 33,462 um2. Run C is the clean-clone CI run on commit 41d33b5, the first with every bench on the extracted cells; the extracted rows below come from run C or, where named, from single runs (`signoff sim` with the extracted cells) on the layout of commit 4c75e43.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_hot | Run | Source |
 |---|---|---|---|---|---|---|---|
@@ -53,27 +53,27 @@ Run D is the clean-clone CI run (`bash .ci/run`) on commit fbb2a2c, which ended 
 | Power of the analog supply | at most 0.8 mW | 0.318 | | | | D | schematic |
 | Opamp DC gain in its own configuration (own row of signoff/opamp.toml) | at least 72 dB | 77.9 | 78.7 | 74.2 | 73.9 | D | extracted |
 | Difference of the top-plate wiring of sets A and B (own row of signoff/sccore.toml) | at most 5 fF | 4.407 | | | | D | extracted |
-| First-residue difference, model against the transistor stage | at most 1.5 mV | 0.148 | 0.464 | 0.162 | 0.357 | M | model against schematic |
-| ENOB at -1 dBFS, 4096 points (model) | at least 7.2 bits at ss_cold and ss_hot | 7.517 | 7.450 | 7.434 | 7.498 | M | model, schematic parameters |
-| ENOB with the A/B differences at three times their sigma limits, worst sign (model) | | 7.360 | 7.294 | 7.257 | 7.325 | M | model, schematic parameters |
+| First-residue difference, model against the transistor stage | at most 1.5 mV | 0.148 | 0.465 | 0.162 | 0.357 | F | model against schematic |
+| ENOB at -1 dBFS, 4096 points (model) | at least 7.2 bits at ss_cold and ss_hot | 7.517 | 7.450 | 7.434 | 7.498 | F | model, schematic parameters |
+| ENOB with the A/B differences at three times their sigma limits, worst sign (model) | | 7.360 | 7.295 | 7.257 | 7.325 | F | model, schematic parameters |
 
-Run M is the model bench alone (`signoff sim signoff/nerpipe.toml model --corner ...`, schematic): tt and ss_cold on commit df88940, ss_hot and ff_hot on commit 2366bce. The ENOB row is judged at ss_cold and ss_hot. Its stretch of 7.5 bits is missed there, by 0.05 and 0.07 bit, and stays printed as a missed stretch row. The logic is judged without analog corners:
+The model's parameters come from its bench's stage, comparator and noise decks on the schematic cells at each corner. The ENOB row is judged at ss_cold and ss_hot. Its stretch of 7.5 bits is missed there, by 0.05 and 0.07 bit, and stays printed as a missed stretch row. The logic is judged without analog corners:
 
 | Row | Limit | Figure | Run | Source |
 |---|---|---|---|---|
-| Logic bench failures, 4096 inputs in each of six comparator offset cases | 0 | 0 | L | RTL, Verilator |
-| Output bits unknown after reset | 0 | 0 | L | RTL, Icarus |
-| Routing violations of the logic | 0 | 0 | R | routed logic |
-| Worst setup and hold slack, slow library, 5 % derate | at least 0 ns | 0.639 ns (hold) | R | routed logic |
-| Worst setup and hold slack, fast library, 5 % derate | at least 0 ns | 0.209 ns (hold) | R | routed logic |
+| Logic bench failures, 4096 inputs in each of six comparator offset cases | 0 | 0 | F | RTL, Verilator |
+| Output bits unknown after reset | 0 | 0 | F | RTL, Icarus |
+| Routing violations of the logic | 0 | 0 | F | routed logic |
+| Worst setup and hold slack, slow library, 5 % derate | at least 0 ns | 0.639 ns (hold) | F | routed logic |
+| Worst setup and hold slack, fast library, 5 % derate | at least 0 ns | 0.209 ns (hold) | F | routed logic |
 
-Run L is `signoff sim signoff/nerpipe.toml logic` on commit 59cfc63 and run R is `signoff sim signoff/nerpipe.toml flow` on commit ca50b20. The planted RSD weight shifted by one bit fails 15,017 of the logic bench's 24,576 codes (signoff's fault check on that fault alone, commit 59cfc63).
+In run F the planted RSD weight shifted by one bit was caught by the logic bench, as was the Miller fault by the phase margin and the capacitor unit wired to the wrong set by LVS. The RSD fault fails 15,017 of the bench's 24,576 codes (signoff's fault check on that fault alone, commit 59cfc63).
 
-Both drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted fault of a capacitor unit wired to the wrong set is caught by LVS (run D). The Miller fault was caught in run D on the schematic (phase margin 18.3 to 27.6 deg). The power row covers the analog supply, which feeds every transistor block. The routed logic takes 0.034 mW more at typical (run R, OpenSTA's default switching activity), so the IP takes 0.352 mW in all. The planted comparator reference pair as wide as its input pair is not caught: it moves the thresholds to +-128.1 mV at tt and +-133.5 mV at ss_hot, which the redundancy still corrects, so the model's ENOB does not fall (7.439 bits at ss_hot). It stays in the configuration as a listed miss in signoff/pending. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way, the losses of the layout among them, in [doc/failures.rst](doc/failures.rst).
+Both drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted fault of a capacitor unit wired to the wrong set is caught by LVS (run D). The Miller fault was caught in run D on the schematic (phase margin 18.3 to 27.6 deg). The power row covers the analog supply, which feeds every transistor block. The routed logic takes 0.034 mW more at typical (run F, OpenSTA's default switching activity), so the IP takes 0.352 mW in all. The planted comparator reference pair as wide as its input pair is not caught: it moves the thresholds to +-128.1 mV at tt and +-133.5 mV at ss_hot, which the redundancy still corrects, so the model's ENOB does not fall (7.439 bits at ss_hot). It stays in the configuration as a listed miss in signoff/pending. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way, the losses of the layout among them, in [doc/failures.rst](doc/failures.rst).
 
 ### Simulation budget
 
-Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat exactly from run to run, while seconds do not. `.ci/run` prints every run's iterations and accepted time points, their total and the wall time of `make check`, and fails on a count over its limit unless signoff/pending lists that limit. A deck that resets prints its counts before each reset, and the counts are summed. Run D, on 8 cores:
+Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat exactly from run to run, while seconds do not. `.ci/run` prints every run's iterations and accepted time points, their total and the wall time of `make check`, and fails on a count over its limit unless signoff/pending lists that limit. A deck that resets prints its counts before each reset, and the counts are summed. Run F, on 8 cores:
 
 | Bench | Runs | Newton iterations | Limit |
 |---|---|---|---|
@@ -81,14 +81,16 @@ Simulation is counted in Newton iterations from ngspice's `rusage`, which repeat
 | settling | 4 | 871,200 | |
 | overrange | 4 | 512,890 | |
 | matching | 30 | 470,201 (15,512 to 16,049 a sample) | 12,000 a sample |
+| model | 20 | 221,233 (53,612 to 56,423 a corner) | 60,000 a corner |
+| model under the comparator reference fault | 10 | 112,275 | |
 | startup | 4 | 179,099 | |
 | opamp_gain | 4 | 84,845 | |
 | last_threshold | 4 | 61,580 | |
 | stability, and its runs under the Miller fault | 8 | 19,320 | |
 | opamp_gain of signoff/opamp.toml, extracted | 4 | 101,764 | |
-| counted runs | 66 | 3,972,051 | 2,000,000 |
+| counted runs | 96 | 4,305,559 | 2,400,000 |
 
-The converter took 2,428 iterations a half-phase at tt, and `make check` took 65.2 minutes against 40, while four single-bench runs on the extracted cells shared the cores at the lowest priority. Run E counted the same 3,972,051 iterations, and its `make check` took 60.8 minutes with one such run beside it. These limits stay open in signoff/pending; the attempts are in doc/attempts.rst.
+The converter took 2,428 iterations a half-phase at tt, and `make check` took 55.3 minutes against 40 with nothing else on the machine. Run D counted 3,972,051 iterations without the model and took 65.2 minutes while four single-bench runs on the extracted cells shared the cores at the lowest priority. These limits stay open in signoff/pending; the attempts are in doc/attempts.rst.
 
 ## Getting started
 
