@@ -69,7 +69,7 @@ The model's parameters come from its bench's stage, comparator and noise decks o
 
 In run F the planted RSD weight shifted by one bit was caught by the logic bench, as was the Miller fault by the phase margin and the capacitor unit wired to the wrong set by LVS. The RSD fault fails 15,017 of the bench's 24,576 codes (signoff's fault check on that fault alone, commit 59cfc63).
 
-Both drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted fault of a capacitor unit wired to the wrong set is caught by LVS (run D). The Miller fault was caught in run D on the schematic (phase margin 18.3 to 27.6 deg). The power row covers the analog supply, which feeds every transistor block. The routed logic takes 0.034 mW more at typical (run F, OpenSTA's default switching activity), so the IP takes 0.352 mW in all. The planted comparator reference pair as wide as its input pair is not caught: it moves the thresholds to +-128.1 mV at tt and +-133.5 mV at ss_hot, which the redundancy still corrects, so the model's ENOB does not fall (7.439 bits at ss_hot). It stays in the configuration as a listed miss in signoff/pending. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way, the losses of the layout among them, in [doc/failures.rst](doc/failures.rst).
+Both drawn cells pass the kit's DRC with no error and match their schematics in LVS, and the planted fault of a capacitor unit wired to the wrong set is caught by LVS (run D). The Miller fault was caught in run D on the schematic (phase margin 18.3 to 27.6 deg). The power row covers the analog supply, which feeds every transistor block. The routed logic takes 0.034 mW more at typical (run F, OpenSTA's default switching activity), so the IP takes 0.352 mW in all. The planted comparator reference pair as wide as its input pair is not caught: it moves the thresholds to +-113.1 mV at ss_cold and +-133.5 mV at ss_hot (run F), which the redundancy still corrects, so the model's ENOB does not fall (7.460 and 7.439 bits). It stays in the configuration as a listed miss in signoff/pending. The open rows and the parts not built yet are listed in [signoff/pending](signoff/pending), and the design failures met on the way, the losses of the layout among them, in [doc/failures.rst](doc/failures.rst).
 
 ### Simulation budget
 
