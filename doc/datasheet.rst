@@ -3,7 +3,6 @@ nerpipe datasheet
 
 nerpipe converts a held, correlated-double-sampled pixel level into an 8-bit code every 500 ns. The pixel is sampled by set A in the first half-phase of a conversion, held at gain 1 in the second, and then amplified seven times by sets A and B in turn. Each amplification gives r = 2 r' - d Vref, where d in {-1, 0, +1} comes from two comparators at +Vref/4 and -Vref/4. The eighth bit is binary, decided by the upper comparator with its reference pair moved to vcm. The logic adds the digits with redundant sign digit weights, code = sum of d_i 2^(7-i) + 127 + b8, which is exact to 0.5 LSB for an ideal stage.
 
-
 The stage core (sccore) holds both capacitor sets and their switches, the opamp is shared by them, and the two comparators and the reference selection (refsel) close the loop. The clock generator derives every phase from ``clk``, and the logic sequences the conversion and corrects the digits.
 
 .. code-block:: text
@@ -197,7 +196,7 @@ Records as long as a 4096-point spectrum or a ramp through all 256 codes are too
 
    y = G_k x - G_d,k d Vref + o_k
 
-with G, G_d and o fitted to the transistor stage with the comparators as load, in a stage deck of 41 half-phases that drives known digits. The fit is made at speed, so it holds the finite-gain error, and the bench removes the incomplete settling from it (e^(-T/tau), with tau read from the errors 10 and 15 ns into each phase). The model then adds each phase's settling error itself, after the settling error model of Gustafsson, *Reconfigurable Analog to Digital Converters for Low Power Wireless Applications* (doctoral thesis, KTH), section 6.4: linear settling, slewing followed by linear settling, or slewing alone, from the step, the 48 ns window, tau and the largest slope of the output. The comparators decide at the thresholds that a comb of held levels finds in the comparator itself, so an offset or a drawing fault of the comparator reaches the model. Noise is drawn for each event from a fixed seed: kT/C of the sampling capacitors (16 cap_cmim units, 220 fF a side) at every sampling, and the stage's output noise from .noise in the hold and amplify configurations. The noise figures are estimates, because ngspice has no periodic noise analysis.
+with G, G_d and o fitted to the transistor stage with the comparators as load, in a stage deck of 41 half-phases that drives known digits. The fit is made at speed, so it holds the finite-gain error, and the bench removes the incomplete settling from it (e^(-T/tau), with tau read from the error 10 ns into each large step and its envelope from 15 to 20 ns, the median over the steps). The model then adds each phase's settling error itself, after the settling error model of Gustafsson, *Reconfigurable Analog to Digital Converters for Low Power Wireless Applications* (doctoral thesis, KTH), section 6.4: linear settling, slewing followed by linear settling, or slewing alone, from the step, the 48 ns window, tau and the largest slope of the output. The comparators decide at the thresholds that a comb of held levels finds in the comparator itself, so an offset or a drawing fault of the comparator reaches the model. Noise is drawn for each event from a fixed seed: kT/C of the sampling capacitors (16 cap_cmim units, 220 fF a side) at every sampling, and the stage's output noise from .noise in the hold and amplify configurations. The noise figures are estimates, because ngspice has no periodic noise analysis.
 
 The model is compared with the transistors on the first residue: 16 held inputs across full scale go through the stage deck, and the largest difference between the model's r1 and the stage's is printed as ``model.residue_error_mv``. The ENOB is that of a coherent sine at -1 dBFS, 683 cycles in 4096 points, referred to full scale. It is printed with the nominal parameters and again with the sets pulled apart by three times the specification's sigma limits of the A/B offset and gain differences (1.0 mV and 0.2 %), in all four sign pairs, of which the worst is given.
 

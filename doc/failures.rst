@@ -238,7 +238,7 @@ Model
 -----
 
 Settling error counted twice
-   The first model took each set's gain, DAC gain and offset from the stage deck at speed and then added the incomplete-settling error of the Gustafsson model on top. An amplification starts from the output that the set sampled, so its linear settling error is linear in the input and the digit, and the fit at speed already holds it. The model bench now removes e^(-T/tau) from the fitted values (tau from the ratio of the errors at 10 and 15 ns) and hands the model the settled gain, DAC gain and offset, so each step's settling error is added once. The first-residue error at ss_hot is 0.162 mV after the fix (``signoff sim signoff/nerpipe.toml model --corner ss_hot``, schematic).
+   The first model took each set's gain, DAC gain and offset from the stage deck at speed and then added the incomplete-settling error of the Gustafsson model on top. An amplification starts from the output that the set sampled, so its linear settling error is linear in the input and the digit, and the fit at speed already holds it. The model bench now removes e^(-T/tau) from the fitted values (tau from the ratio of the errors at 10 and 15 ns, later the error's envelope from 15 to 20 ns, because the hold rings at ff_hot) and hands the model the settled gain, DAC gain and offset, so each step's settling error is added once. The first-residue error at ss_hot is 0.162 mV after the fix (``signoff sim signoff/nerpipe.toml model --corner ss_hot``, schematic).
 
 Comparator reference pair as wide as its input pair
    The planted fault that draws each comparator's reference pair 4 um wide, as wide as the input pair, was expected to move the thresholds near +-Vref and so to fail the ENOB row. On the schematic the comparator comb of the model bench put the thresholds at +-128.1 mV at tt (+-76.5 mV without the fault) and +-133.5 mV at ss_hot, so the dynamic comparator does not weigh its reference pair against its input pair in proportion to their widths. Which effect limits it (the device at refn = 0.4 V near cut-off, or the compressed current of the device at 0.8 V) has not been traced. Thresholds of +-133.5 mV lie inside the 0 to Vref/2 = 200 mV that the 1.5-bit redundancy corrects, so the model's ENOB at ss_hot was 7.4388 bits with the fault against 7.434 without (``signoff sim signoff/nerpipe.toml model --corner ss_hot,tt`` on a copy with the patch applied), and the fault is not caught. The clean-clone CI run F gave the same at ss_hot and +-113.1 mV with 7.460 bits at ss_cold. The fault stays in the configuration as a listed miss (signoff/pending), because no honest change of the model or the design makes these thresholds cost ENOB.
@@ -248,3 +248,6 @@ Logic flow
 
 Both slacks read as zero
    The first timing script of the routed logic wrote 0.0000 for the worst setup and hold slack at every corner, which the slack rows would have passed. It called OpenSTA's internal ``sta::worst_slack_cmd``, which returns seconds, so four decimals printed 4.5 ns as zero. The script now calls ``sta::worst_slack -max`` and ``-min``, and the parser fails on a corner whose slack is missing, not a number or unbounded.
+
+Hold time constant at ff_hot
+   The first model bench stopped at ff_hot with "only 0 steps of at least 0.1 V give a time constant", because the hold step rings there (its error went from +5.2 mV at 10 ns to -0.7 mV at 15 ns) and the bench took tau only from two errors of the same sign. It now reads the error 10 ns into each step and the envelope of the error from 15 to 20 ns, with 0.2 mV standing in where the envelope falls below it, which bounds tau from above. The ff_hot run then gave a hold tau of 2.47 ns and a first-residue error of 0.357 mV, and the figures at tt and ss_hot did not change (``signoff sim signoff/nerpipe.toml model --corner ff_hot,ss_hot``).
