@@ -250,19 +250,19 @@ The noise takes most of the 0.5 bit between the ideal 7.97 bits of an 8-bit quan
 
 .. figure:: model_transfer.png
 
-   Transfer curve of the model at ss_hot, schematic parameters (``make model``).
+   Transfer curve of the model at ss_hot, with the schematic parameters of the single model run ``signoff sim signoff/nerpipe.toml model --corner ss_hot`` on commit 2366bce, which gave the same figures as run F (``make model``).
 
 .. figure:: model_dnl_inl.png
 
-   DNL and INL of all 256 codes at ss_hot, from a noiseless ramp of 1024 steps an LSB through the model (``make model``). DNL lies within -0.034 to +0.064 LSB and INL within +-0.062 LSB, with no missing code.
+   DNL and INL of all 256 codes at ss_hot, from a noiseless ramp of 1024 steps an LSB through the model, same parameters as above (``make model``). DNL lies within -0.034 to +0.064 LSB and INL within +-0.062 LSB, with no missing code.
 
 .. figure:: model_spectrum.png
 
-   Spectrum of the model at ss_hot, -1 dBFS, 4096 points, noise seed 1 (``make model``).
+   Spectrum of the model at ss_hot, -1 dBFS, 4096 points, noise seed 1, same parameters as above (``make model``).
 
 .. figure:: stage_settling.png
 
-   Differential output of the transistor stage at ss_hot in half-phases 29 to 36 of the model's stage deck, schematic (``make model``). The grey lines mark the early phase edges, where each residue is taken.
+   Differential output of the transistor stage at ss_hot in half-phases 29 to 36 of the model's stage deck, schematic, from the same single run on commit 2366bce (``make model``). The grey lines mark the early phase edges, where each residue is taken.
 
 Results
 -------
@@ -557,7 +557,7 @@ Area and power
      - 0.034 mW
      - routed logic, the flow's typical library with OpenSTA's default switching activity (``flow.area_um2`` and ``flow.power_mw``, run F)
 
-The analog supply and the logic take 0.352 mW together, against the specification's 0.8 mW for the analog supply at typical. The logic runs the kit's stock OpenROAD flow on the ihp-sg13g2 platform with a 10 MHz clock, registers on both edges, and the slow and fast libraries with a 5 % derate (``make flow``, flow/run.sh). Its hold margin of 0.2 ns added hold buffers, because the fast library's hold slack was 0.099 ns with 0.1 ns.
+The analog supply and the logic take 0.352 mW together, against the specification's 0.8 mW for the analog supply at typical. The logic runs the kit's stock OpenROAD flow on the ihp-sg13g2 platform with a 10 MHz clock, registers on both edges, and the slow and fast libraries with a 5 % derate (``make flow``, flow/run.sh). Its hold margin is 0.2 ns, because with 0.1 ns a flow run made while the flow was set up (``make flow``, not a CI run) left 0.099 ns of hold slack at the fast library.
 
 .. figure:: layout_opamp.png
 

@@ -20,6 +20,7 @@ export MAKE_TRACKS = $(ROOT)/flow/make_tracks.tcl
 
 # Timing repair at both library corners
 export CORNERS = slow fast
+# 0.1 ns left 0.099 ns of hold slack at the fast library, so the margin is 0.2 ns
 export HOLD_SLACK_MARGIN = 0.2
 export TNS_END_PERCENT = 100
 
