@@ -15,10 +15,10 @@ Cw_r_b r_b vss 0.5f $ as Cw_s_b
 .subckt refsel dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vdd vss
 
 * Delay the phases, so the selects open the reference switches after the summing switches
-XRd1 ph1 ph1_d vss rppd w=0.5u l=5.8u $ 3 kOhm
-XCd1 ph1_d vss cap_cmim w=11.5u l=11.5u $ 200 fF, 0.6 ns, as the set controls in clockgen
-XRd2 ph2 ph2_d vss rppd w=0.5u l=5.8u $ as XRd1
-XCd2 ph2_d vss cap_cmim w=11.5u l=11.5u $ as XCd1
+XRd1 ph1 ph1_d vss rppd w=0.5u l=24u $ 12 kOhm, light load on ph1
+XCd1 ph1_d vss cap_cmim w=5.8u l=5.8u $ 50 fF, 0.6 ns, as the set controls in clockgen
+XRd2 ph2 ph2_d vss rppd w=0.5u l=24u $ as XRd1
+XCd2 ph2_d vss cap_cmim w=5.8u l=5.8u $ as XCd1
 
 * Complement the inputs
 XIph1 ph1_d ph1_b vdd vss ng_inv wn=1u wp=2u $ two latch enables and XSbrc
