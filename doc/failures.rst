@@ -234,6 +234,9 @@ Extracted stage in the whole sign-off
    Runs of the slow settling record alone at tt (ngspice on copies of the deck, layout of commit e6435ff) split set B's gain between the cells. With both cells extracted it was 1.98889. It was 1.99115 with the schematic opamp and 1.99886 with the schematic stage core, so the stage core takes it. With every coupling of the stage core replaced by halves to vss it was 1.99897. On the schematic opamp, replacing one class at a time left it between 1.991 and 1.994: the couplings of the top plates and summing nodes to any net, those among bottom plates, those of bottom plates to outputs, references and inputs, and those of the top plates to vcm. Replacing all couplings to the control nets had given 1.99791 on the layout of commit 4c75e43. With the extracted opamp, set B's fit also left 0.12 to 0.13 mV at its largest inputs even when the stage core was schematic or had no couplings.
 
 
+Top plates opened after the summing switches on the drawn core
+   On the extracted stage core the sampling set's top-plate switch turned off after the amplifying set's summing switch had started to open, because both gates were two gate stages from the early phase and the lead of the early phase at clockgen's outputs was spent in the drivers. The drawn ph1e_bar and ph2e_bar carried about 80 fF, half of it to their own driver's input and output on neighbouring tracks. A scratch run of the converter deck cut to 1.3 us (``signoff sim`` with the opamp and stage core extracted, tt, gates read at 10 % of vdd from each rail by ``nerpipe/gates.py``) put the top plate off 0.44 ns after the summing switch started to open, and the bottom-plate switches 0.65 ns before the summing switch was off. The fix delays the main phase 0.8 ns after the early phase in clockgen (rppd into cap_cmim, squared by two small inverters) and the set controls and refsel's selects a further 0.6 ns, drives the top-plate switches and the summing PMOS from stronger stages, doubles the opamp's phase inverters, and orders every channel's tracks and every side's spines so that no driver's input and output run side by side. The same run then gave a top-plate lead of 0.475, 0.621 and 0.866 ns and a bottom-plate lag of 0.511, 0.656 and 0.893 ns at ff_hot, tt and ss_cold. A first RC of 1 ns read by the main driver itself slowed the main phase's edge to 0.67 ns, which the squaring inverters and lighter 12 kOhm delays removed.
+
 Model
 -----
 
