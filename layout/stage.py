@@ -1123,8 +1123,8 @@ def top_centre():
     return [
         taps(),
         driver("ph1e", "2u", "4u", "4u", "8u"),
-        driver1("ph2", "2u", "4u"),
-        driver1("ph1", "2u", "4u"),
+        driver1("ph2", "1u", "2u"),
+        driver1("ph1", "1u", "2u"),
         driver("ph2e", "2u", "4u", "4u", "8u"),
         taps(),
     ]
