@@ -416,9 +416,11 @@ class Block:
     """
 
     def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None, quiet=(), shield=None, local=(),
-                 drivers=()):
+                 drivers=(), early=(), late=()):
         self.canvas = canvas
         self.drivers = set(drivers)
+        self.early = set(early)
+        self.late = set(late)
         self.local = set(local)
         self.ports = list(ports)
         self.right = set(right)
@@ -452,13 +454,20 @@ class Block:
         input, the other half and every second-stage output, each group by name. A
         driver's input and outputs thus never neighbour, because a track beside its
         own driver's other node adds Miller load to that driver's weak first stage.
+        Within a group the nets of the early drivers lead and those of the late ones
+        trail, so that an early edge never kicks a late gate that must hold still.
         """
-        nets = sorted(nets)
+        def order(net):
+            driver = self.driver_of(net)
+            return (0 if driver in self.early else 2 if driver in self.late else 1, net)
+
+        nets = sorted(nets, key=order)
         groups = {"bar": [], "input": [], "buf": [], "other": []}
         for net in nets:
             driver = self.driver_of(net)
             kind = "other" if driver is None else "input" if net == driver else net.rpartition("_")[2]
             groups[kind].append(net)
+        groups["other"].sort()
         middle = (len(groups["other"]) + 1) // 2
         return groups["bar"] + groups["other"][:middle] + groups["input"] + groups["other"][middle:] + groups["buf"]
 
@@ -1301,7 +1310,7 @@ def sccore_block(canvas):
     array, array_right = array_rows()
     block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, guarded=SCCORE_GUARDED,
                   guards=SCCORE_GUARDS, quiet=SCCORE_QUIET, shield=SCCORE_SHIELD, local=BOOT_P + BOOT_N,
-                  drivers=SCCORE_DRIVERS)
+                  drivers=SCCORE_DRIVERS, early=("ph1e", "ph2e"), late=("ph1", "ph2"))
     for devices in switches + array:
         block.row(devices)
     block.draw()
