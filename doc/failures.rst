@@ -235,7 +235,7 @@ Extracted stage in the whole sign-off
 
 
 Top plates opened after the summing switches on the drawn core
-   On the extracted stage core the sampling set's top-plate switch turned off after the amplifying set's summing switch had started to open, because both gates were two gate stages from the early phase and the lead of the early phase at clockgen's outputs was spent in the drivers. The drawn ph1e_bar and ph2e_bar carried about 80 fF, half of it to their own driver's input and output on neighbouring tracks. A scratch run of the converter deck cut to 1.3 us (``signoff sim`` with the opamp and stage core extracted, tt, gates read at 10 % of vdd from each rail by ``nerpipe/gates.py``) put the top plate off 0.44 ns after the summing switch started to open, and the bottom-plate switches 0.65 ns before the summing switch was off. The fix delays the main phase 0.8 ns after the early phase in clockgen (rppd into cap_cmim, squared by two small inverters) and the set controls and refsel's selects a further 0.6 ns, drives the top-plate switches and the summing PMOS from stronger stages, doubles the opamp's phase inverters, and orders every channel's tracks and every side's spines so that no driver's input and output run side by side. The same run then gave a top-plate lead of 0.475, 0.621 and 0.866 ns and a bottom-plate lag of 0.511, 0.656 and 0.893 ns at ff_hot, tt and ss_cold. A first RC of 1 ns read by the main driver itself slowed the main phase's edge to 0.67 ns, which the squaring inverters and lighter 12 kOhm delays removed.
+   On the extracted stage core the sampling set's top-plate switch turned off after the amplifying set's summing switch had started to open, because both gates were two gate stages from the early phase and the lead of the early phase at clockgen's outputs was spent in the drivers. The drawn ph1e_bar and ph2e_bar carried about 80 fF, half of it to their own driver's input and output on neighbouring tracks. A scratch run of the converter deck cut to 1.3 us (``signoff sim`` with the opamp and stage core extracted, tt, gates read at 10 % of vdd from each rail by ``nerpipe/gates.py``) put the top plate off 0.44 ns after the summing switch started to open, and the bottom-plate switches 0.65 ns before the summing switch was off. The fix delays the main phase 0.8 ns after the early phase in clockgen (rppd into cap_cmim, squared by two small inverters) and the set controls and refsel's selects a further 0.6 ns, drives the top-plate switches and the summing PMOS from stronger stages, doubles the opamp's phase inverters, and orders every channel's tracks and every side's spines so that no driver's input and output run side by side. The same run then gave a top-plate lead of 0.475, 0.621 and 0.866 ns and a bottom-plate lag of 0.511, 0.656 and 0.893 ns at ff_hot, tt and ss_cold. A first RC of 1 ns read by the main driver itself slowed the main phase's edge to 0.67 ns, which the squaring inverters and lighter 12 kOhm delays removed. With the summing PMOS driver at 1u/2u in place of 2u/4u, which the model's stage deck needed to stay inside its 60,000 iterations at ss_cold (60,586 with 2u/4u), the rising ph1e_bar on the neighbouring track kicked ph1_bar past 10 % of vdd 0.13 ns after the early edge, and the lead at ff_hot read -0.124 ns. Each channel and spine column now leads with the early phases' nets and trails with the main phases', which gave 0.489 ns at ff_hot and 0.640 ns at tt (``signoff sim signoff/stage.toml gate_order``).
 
 Summing switch opening in two steps
    With the top-plate order restored by an ideal delay in a scratch copy of clockgen, the slow settling fit on the extracted cells still gave set A 1.9957 and set B 1.9912 at tt. The summing switches' PMOS gates (ph1_bar, ph2_bar) came from a 0.5 um inverter in the stage core and carried 74 to 80 fF of drawn wiring, a third of it to their own input phase, so the PMOS opened 0.47 ns after the NMOS (0.07 ns on the schematic). In that window the output moved with the opamp's feedback half open, and the summing node took a charge that followed the output, which the next amplification read as a loss of gain. The same 90 fF added to the schematic's ph1_bar and ph2_bar gave set B 1.979. The summing PMOS drivers are now 2u/4u, with the tracks of ph1 and ph1_bar apart, which gave 1.9996 and 1.9987 in the scratch copy (slow settling record alone on copies of the deck, tt). Set B's fit still leaves 0.18 mV at its zero phase after the clear and at HP3, which is not a function of the sampled value, and its cause is not found.
