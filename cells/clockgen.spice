@@ -38,29 +38,11 @@ XIxb ramp_pb x vdd vss ng_inv wn=1u wp=1.5u $ threshold near half the supply
 XNc1 x_b lock2 ph1e vdd vss ng_nor2 wn=2u wp=8u $ 30 fF of switch driver and wire, and XIm1
 XNc2 x lock1 ph2e vdd vss ng_nor2 wn=2u wp=8u $ as XNc1
 
-* Drive each main phase from its early phase through an RC delay
-* The top-plate drivers in the stage core and their wiring take about as long as
-* the main phase's gates, so without the delay the summing switches would open
-* first. Two small inverters square the ramp, so the main phase keeps sharp edges.
-XRm1 ph1e ramp_m1 vss rppd w=0.5u l=15.5u $ 8 kOhm, light load on the early phase
-XCm1 ramp_m1 vss cap_cmim w=8.1u l=8.1u $ 100 fF, 0.8 ns, main phase about 0.8 ns after the early phase
-XIq1 ramp_m1 late1_b vdd vss ng_inv wn=0.5u wp=1u $ reads the ramp, loads only XIq1o
-XIq1o late1_b late1 vdd vss ng_inv wn=1u wp=2u $ drives XIm1
-XIm1 late1 main1_b vdd vss ng_inv wn=2u wp=4u $ main driver, XIm1o, XNl and two delays, 30 fF
+* Drive each main phase two gates after its early phase
+XIm1 ph1e main1_b vdd vss ng_inv wn=2u wp=4u $ main driver, six control gates and the lock delay, 40 fF
 XIm1o main1_b ph1 vdd vss ng_inv wn=2u wp=4u $ 60 fF with the opamp, refsel and controls
-XRm2 ph2e ramp_m2 vss rppd w=0.5u l=15.5u $ as XRm1
-XCm2 ramp_m2 vss cap_cmim w=8.1u l=8.1u $ as XCm1
-XIq2 ramp_m2 late2_b vdd vss ng_inv wn=0.5u wp=1u $ as XIq1
-XIq2o late2_b late2 vdd vss ng_inv wn=1u wp=2u $ as XIq1o
-XIm2 late2 main2_b vdd vss ng_inv wn=2u wp=4u $ as XIm1
+XIm2 ph2e main2_b vdd vss ng_inv wn=2u wp=4u $ as XIm1
 XIm2o main2_b ph2 vdd vss ng_inv wn=2u wp=4u $ as XIm1o
-
-* Delay the set controls after the main phase
-* The bottom plates must open after the summing switch of their set is off.
-XRs1 main1_b set1_b vss rppd w=0.5u l=24u $ 12 kOhm, light load on main1_b
-XCs1 set1_b vss cap_cmim w=5.8u l=5.8u $ 50 fF, 0.6 ns, about 0.4 ns after the main phase
-XRs2 main2_b set2_b vss rppd w=0.5u l=24u $ as XRs1
-XCs2 set2_b vss cap_cmim w=5.8u l=5.8u $ as XCs1
 
 * Hold off the other phase until the ramp after a main phase has risen
 * The early phase empties the ramp at once, so that the lock rises inside the
@@ -81,14 +63,14 @@ XIc clear clear_b vdd vss ng_inv
 XIl last last_b vdd vss ng_inv
 
 * Gate the set controls, one gate from the inverted main phases
-* They switch about 0.4 ns after the main phases, so the bottom plates open after
-* the summing switches, and the top plates still open first.
-XNas set1_b sample_b a_smp vdd vss ng_nor2 wn=1u wp=4u $ 30 fF of switch driver and wire
-XNaso set1_b sample set2_b hold_b a_cso vdd vss ng_oai22 wn=2u wp=4u $ as XNas
-XNafo set1_b sample set2_b a_cfo vdd vss ng_oai21 wn=2u wp=4u $ as XNas
-XNbso set2_b clear b_cso vdd vss ng_nor2 wn=1u wp=4u $ as XNas
-XNbfo set2_b clear set1_b b_cfo vdd vss ng_oai21 wn=2u wp=4u $ as XNas
-XNbcl set2_b clear_b b_clr vdd vss ng_nor2 wn=1u wp=4u $ as XNas
+* They switch with the main phases. sccore drives the summing switches in one
+* stage and the bottom plates in two, so the top plates still open first.
+XNas main1_b sample_b a_smp vdd vss ng_nor2 wn=1u wp=4u $ 30 fF of switch driver and wire
+XNaso main1_b sample main2_b hold_b a_cso vdd vss ng_oai22 wn=2u wp=4u $ as XNas
+XNafo main1_b sample main2_b a_cfo vdd vss ng_oai21 wn=2u wp=4u $ as XNas
+XNbso main2_b clear b_cso vdd vss ng_nor2 wn=1u wp=4u $ as XNas
+XNbfo main2_b clear main1_b b_cfo vdd vss ng_oai21 wn=2u wp=4u $ as XNas
+XNbcl main2_b clear_b b_clr vdd vss ng_nor2 wn=1u wp=4u $ as XNas
 
 * Move comp_hi's reference pair to vcm only inside phi1 of HP9. last rises on
 * the clock edge that starts HP9, and d7 is decided 2 to 4 ns after it with
@@ -112,16 +94,8 @@ Cw_fall_b fall_b vss 1f $ as Cw_reset_d
 Cw_logic_b logic_b vss 1f $ a few um between the two logic clock inverters
 Cw_x x vss 3f $ about 15 um, from the RC bank to the phase group
 Cw_x_b x_b vss 3f $ as Cw_x
-Cw_main1_b main1_b vss 4f $ about 20 um, to the lock and the set-control delay
-Cw_main2_b main2_b vss 4f $ as Cw_main1_b
-Cw_ramp_m1 ramp_m1 vss 2f $ about 10 um, resistor end to capacitor and XIm1
-Cw_ramp_m2 ramp_m2 vss 2f $ as Cw_ramp_m1
-Cw_late1_b late1_b vss 1f $ a few um between the squaring inverters
-Cw_late2_b late2_b vss 1f $ as Cw_late1_b
-Cw_late1 late1 vss 1f $ a few um, to XIm1
-Cw_late2 late2 vss 1f $ as Cw_late1
-Cw_set1_b set1_b vss 6f $ about 30 um, along the control row
-Cw_set2_b set2_b vss 6f $ as Cw_set1_b
+Cw_main1_b main1_b vss 6f $ about 30 um, along the control row and to the lock
+Cw_main2_b main2_b vss 6f $ as Cw_main1_b
 Cw_ramp_k1 ramp_k1 vss 2f $ about 10 um, lock resistor to capacitor and XIk1
 Cw_ramp_k2 ramp_k2 vss 2f $ as Cw_ramp_k1
 Cw_lock1 lock1 vss 3f $ about 15 um, from the lock to the other phase's NOR

@@ -79,10 +79,10 @@ XMRK cmref vbn2 krep vss sg13_lv_nmos w=2u l=0.5u ng=1            ; sink cascode
 XMRN krep cmref vss vss sg13_lv_nmos w=4.7u l=1u ng=2             ; 9 % over 1/13 to offset the replica's larger Vds
 
 * Phase complements
-XMI1N ph1b ph1 vss vss sg13_lv_nmos w=1u l=0.13u ng=1             ; phase inverter, six switch gates and drawn wire, off with the summing switch
-XMI1P ph1b ph1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1             ; twice XMI1N, equal edges
-XMI2N ph2b ph2 vss vss sg13_lv_nmos w=1u l=0.13u ng=1             ; as XMI1N
-XMI2P ph2b ph2 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1             ; as XMI1P
+XMI1N ph1b ph1 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1           ; phase inverter, six 1 um switch gates
+XMI1P ph1b ph1 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; twice XMI1N, equal edges
+XMI2N ph2b ph2 vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1           ; as XMI1N
+XMI2P ph2b ph2 vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1             ; as XMI1P
 
 * Common-mode sense capacitors
 XCSP cmfb outp cap_cmim w=4.5u l=4.5u                             ; 31 fF

@@ -14,15 +14,9 @@ Cw_r_b r_b vss 0.5f $ as Cw_s_b
 
 .subckt refsel dec_hi dec_lo ph1 ph2 sample hold a_rp a_rc a_rn b_rp b_rc b_rn dec_a_hi dec_a_lo dec_b_hi dec_b_lo vdd vss
 
-* Delay the phases, so the selects open the reference switches after the summing switches
-XRd1 ph1 ph1_d vss rppd w=0.5u l=24u $ 12 kOhm, light load on ph1
-XCd1 ph1_d vss cap_cmim w=5.8u l=5.8u $ 50 fF, 0.6 ns, as the set controls in clockgen
-XRd2 ph2 ph2_d vss rppd w=0.5u l=24u $ as XRd1
-XCd2 ph2_d vss cap_cmim w=5.8u l=5.8u $ as XCd1
-
 * Complement the inputs
-XIph1 ph1_d ph1_b vdd vss ng_inv wn=1u wp=2u $ two latch enables and XSbrc
-XIph2 ph2_d ph2_b vdd vss ng_inv
+XIph1 ph1 ph1_b vdd vss ng_inv wn=1u wp=2u $ two latch enables and XSbrc
+XIph2 ph2 ph2_b vdd vss ng_inv
 XIsmp sample sample_b vdd vss ng_inv
 XIhld hold hold_b vdd vss ng_inv
 XIhi dec_hi dec_hi_b vdd vss ng_inv
@@ -44,7 +38,7 @@ XOblo qb_lo_b dec_b_lo vdd vss ng_inv
 * The enable is one gate from ph2 and the reopened latch four, so a select is
 * forced low before the next decision can reach it. Each select is a NOR of two,
 * so the phase edge reaches it through one stack of two.
-XNena ph2_d hold_b ena_b vdd vss ng_nand2 wn=2u wp=2u $ three select gates, 25 fF
+XNena ph2 hold_b ena_b vdd vss ng_nand2 wn=2u wp=2u $ three select gates, 25 fF
 XNarn qa_hi_b qa_lo_b arn_b vdd vss ng_nand2 wn=0.5u wp=0.5u $ settles while the selects are held low
 XNarc qa_hi_b qa_lo arc_b vdd vss ng_nand2 wn=0.5u wp=0.5u $ as XNarn
 XSarp ena_b qa_hi_b a_rp vdd vss ng_nor2 wn=1.5u wp=6u $ two switch gates a phase and 15 fF of wire
@@ -52,7 +46,7 @@ XSarn ena_b arn_b a_rn vdd vss ng_nor2 wn=1.5u wp=6u $ as XSarp
 XSarc ena_b arc_b a_rc vdd vss ng_nor2 wn=1.5u wp=6u $ as XSarp
 
 * Select the references of set B, vcm while sampling
-XNenb ph1_d sample_b enb_b vdd vss ng_nand2 wn=2u wp=2u $ as XNena
+XNenb ph1 sample_b enb_b vdd vss ng_nand2 wn=2u wp=2u $ as XNena
 XNbrn qb_hi_b qb_lo_b brn_b vdd vss ng_nand2 wn=0.5u wp=0.5u $ as XNarn
 XSbrp enb_b qb_hi_b b_rp vdd vss ng_nor2 wn=1.5u wp=6u $ as XSarp
 XSbrn enb_b brn_b b_rn vdd vss ng_nor2 wn=1.5u wp=6u $ as XSarp
@@ -63,8 +57,6 @@ XSbrc ph1_b rc_b b_rc vdd vss ng_nor2 wn=1.5u wp=6u $ as XSarp
 * Estimated wiring
 * The input inverters sit above the four latches, with set A's and set B's
 * select gates on either side below them.
-Cw_ph1_d ph1_d vss 2f $ about 10 um, capacitor to XIph1 and XNenb
-Cw_ph2_d ph2_d vss 2f $ as Cw_ph1_d, to XIph2 and XNena
 Cw_ph1_b ph1_b vss 4f $ about 20 um at 0.2 fF/um, to set B's two latches and XSbrc
 Cw_ph2_b ph2_b vss 3f $ about 15 um, to set A's two latches
 Cw_sample_b sample_b vss 2f $ about 10 um, to XNenb

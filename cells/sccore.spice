@@ -6,10 +6,10 @@
 .subckt sccore vinp vinn sump sumn outp outn vrefp vrefn vcm ph1 ph2 ph1e ph2e a_smp a_cso a_cfo a_rp a_rc a_rn b_cso b_cfo b_clr b_rp b_rc b_rn vdd vss
 
 * Buffer every control into both gate phases
-XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=2u wp1=4u wn2=4u wp2=8u $ top plates must be off first, 0.2 ns edges into about 40 fF of drawn wire
-XD_PH2E ph2e ph2e_buf ph2e_bar vdd vss sc_driver wn1=2u wp1=4u wn2=4u wp2=8u $ same as ph1e, for equal A and B edges
-XD_PH1 ph1 ph1_bar vdd vss sc_driver1 wn=1u wp=2u $ opens the summing PMOS close behind its NMOS, into about 80 fF of drawn wire
-XD_PH2 ph2 ph2_bar vdd vss sc_driver1 wn=1u wp=2u $ same as ph1
+XD_PH1E ph1e ph1e_buf ph1e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ two top-plate switches a side, a size kept from 10 um switches for a sharp early edge
+XD_PH2E ph2e ph2e_buf ph2e_bar vdd vss sc_driver wn1=1u wp1=2u wn2=2u wp2=4u $ same as ph1e, for equal A and B edges
+XD_PH1 ph1 ph1_bar vdd vss sc_driver1 wn=0.5u wp=1u $ one stage, so the summing switches open before the bottom plates
+XD_PH2 ph2 ph2_bar vdd vss sc_driver1 wn=0.5u wp=1u $ same as ph1
 XD_A_SMP a_smp a_smp_buf a_smp_bar vdd vss sc_driver wn1=0.5u wp1=1u wn2=1u wp2=2u $ two bootstrap circuits, 10 fF
 XD_A_CSO a_cso a_cso_buf a_cso_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ two output switches, 60 fF a phase
 XD_A_CFO a_cfo a_cfo_buf a_cfo_bar vdd vss sc_driver wn1=1u wp1=2u wn2=1u wp2=2u $ as XD_A_CSO

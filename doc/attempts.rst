@@ -114,7 +114,4 @@ Attempt 2: quiet nets and a shield (commit 4c75e43)
 Attempt 3: local spines in the bootstrapped switches (commit e6435ff)
    The nodes inside each bootstrapped switch joined their channels on short Metal4 spines beside its devices instead of at the side of the block. The gate node's wiring fell from 63 to 22 fF, 7 fF of it to the bootstrap capacitor's top plate, and the first hold of the fast settling record at ss_hot came within 0.06 mV (10.2 mV before). Still missed: the slow settling record fits set B's gain at 1.989 at tt and 1.990 at ss_hot against set A's 2.000 and 1.997, with residuals of 0.243 and 0.386 mV against the 0.1 mV check (``signoff sim`` at each corner with the extracted cells). The converter at ss_hot gave 1.18 LSB against 13.1 LSB before, its second input now within 0.9 LSB; +0.399 V still gives code 254 against 255.18, as at tt.
 
-Attempt 4: switch order at the gates
-   On the extracted core the sampling set's top-plate switch turned off 0.44 ns after the amplifying set's summing switch had started to open (gates read at 10 % of vdd from each rail, converter deck cut to 1.3 us, tt). clockgen now delays the main phase about 0.8 ns after the early phase and the set controls and refsel's selects a further 0.6 ns, the top-plate and summing drivers are stronger, and no driver's input and output tracks or spines run side by side. The top plate now leads by 0.475 to 0.866 ns over the four corners. Set B's gain in the slow settling fit rose from 1.989 to 1.9980 at tt and from 1.990 to 1.9972 at ss_hot, against set A's 1.9992 and 1.9987, but set B's fit still misses the 0.1 mV check by its amplification of +237 mV with digit +1 (0.183 mV at tt, 0.220 mV at ss_hot; ``signoff sim`` of the settling bench with the drawn cells, one corner each, with the summing PMOS drivers at 2u/4u; at 1u/2u, as kept, the tt run gave the same gains and residual to four decimals). The nominal matching sample, now driven by clockgen, fits within 0.022 mV on the drawn cells.
-
 Best figure: conversion 1.18 LSB at tt (``signoff sim signoff/nerpipe.toml converter --corner tt`` with the layout of commit 4c75e43, extracted, and the decks of commit fbb2a2c). Set B's gain in the slow record, where each phase lasts 500 ns, is the next lead: the nominal matching bench, with 50 ns phases, fits both sets within 0.03 %.

@@ -315,7 +315,7 @@ refsel, refsel_cases.sp:
      - 75,284
      - 76,281
 
-clockgen, clockgen_timing.sp, in ns. These runs predate the RC delay of the main phase and of the set controls, which adds about 0.7 to 1.0 ns to the early-to-main figure, and were not repeated at the crossings after it:
+clockgen, clockgen_timing.sp, in ns:
 
 .. list-table::
    :header-rows: 1

@@ -74,7 +74,7 @@ The bench clock has a 100 ns period, and each half is one half-phase (HP). Phase
 
 While ``rst_n`` is low the logic holds ``sample`` and ``clear`` asserted, so set B samples vcm and amplifies zero in every period and no residue can grow before the first conversion. The first conversion starts at the first rising clock edge after ``rst_n`` rises, and its code is valid for one clock period at the start of the next conversion.
 
-Clock generator timing after each clock edge, with the spread over the four corners from benches/block/clockgen_timing.sp (``bash benches/crossings/run.sh CORNER clockgen`` at tt, ss_cold, ss_hot and ff_hot, schematic, with the estimated wire loads of clockgen and refsel). The main phase is read at clockgen's output, 50 % of vdd:
+Clock generator timing after each clock edge, with the spread over the four corners from benches/block/clockgen_timing.sp (schematic, with the estimated wire loads of clockgen and refsel):
 
 .. list-table::
    :header-rows: 1
@@ -88,31 +88,31 @@ Clock generator timing after each clock edge, with the spread over the four corn
      - 1.38 to 2.35 ns
      - at least 1 ns
    * - decision latched to early phase edge
-     - 6.97 ns
-     - 5.88 to 8.38 ns
+     - 6.94 ns
+     - 5.86 to 8.31 ns
      - at least 4 ns
    * - decision latched to logic clock edge (``clk_logic``)
      - 1.56 ns
-     - 1.30 to 1.82 ns
+     - 1.30 to 1.81 ns
      - after the decision
    * - logic clock edge to early phase edge
-     - 5.41 ns
-     - 4.58 to 6.74 ns
+     - 5.38 ns
+     - 4.56 to 6.67 ns
      - before the early edge
    * - early phase edge (top-plate switches open)
-     - 9.6 to 10.1 ns
-     - 7.9 to 12.8 ns
+     - 9.6 to 10.0 ns
+     - 7.9 to 12.7 ns
      - 6 to 15 ns
    * - early to main phase edge
-     - 1.00 ns
-     - 0.76 to 1.40 ns
+     - 0.28 ns
+     - 0.21 to 0.40 ns
      - main after early
    * - non-overlap of the phases
-     - 1.34 ns
-     - 1.01 to 1.86 ns
+     - 1.27 ns
+     - 0.96 to 1.77 ns
      - at least 0.8 ns
 
-Each delay is a kit rppd resistor into a cap_cmim capacitor, because poly resistors and MIM capacitors spread less over corners than gate delays. The early phase is the NOR that waits for the other phase to end. The main phase follows it through an RC delay of about 0.8 ns, squared by two small inverters, and two more inverters. The set controls and refsel's reference selects follow the main phase through a further RC delay of about 0.6 ns. At the switch gates inside the stage core this puts the sampling set's top-plate switch off first, then the amplifying set's summing switch and the opamp's CMFB switches of that phase, then the bottom plates. The order is judged at the gates of the drawn, extracted stage core in signoff/stage.toml: the top plate is off at least 0.3 ns before the summing switch starts to open, and every bottom plate starts to open after its set's top-plate or summing switch is off (benches/gate_order.sp, gates read at 10 % of vdd from each rail).
+Each delay is a kit rppd resistor into a cap_cmim capacitor, read by one inverter, because poly resistors and MIM capacitors spread less over corners than gate delays. The early phase is the NOR that waits for the other phase to end, the main phase follows it through two inverters, and every set control is one gate from the inverted main phases. The summing-node switches and the reference selects are driven in one stage in sccore and the bottom-plate switches in two, so the top plates open first.
 
 The logic reads set A's decision latch at rising edges of ``clk_logic`` and set B's at falling edges, and changes ``sample``, ``hold``, ``last`` and ``clear`` at the same edges, while the phase that each gates is idle. comp_hi's reference pair follows ``last`` only inside ph1, from 9 to 15 ns after the edge that starts HP9 until 8 to 13 ns after the next edge, so d7 keeps its +Vref/4 threshold and b8 is decided at 0.
 

@@ -103,29 +103,3 @@ The first circuit that converted at every corner (commit a3dcee4) was read as a 
      - minor
      - Every internal net of clockgen and refsel carries an estimated wire capacitor of 1 to 6 fF from a placement of its gate groups. With them the early edge falls 7.9 to 12.7 ns after the clock edge, the non-overlap is 0.96 to 1.77 ns and the decision leads the early edge by 5.9 to 8.3 ns over the four corners (benches/block/clockgen_timing.sp, schematic).
      - clockgen timing bench at every corner, and at the six crossings of doc/crossings.rst.
-
-Review of the drawn stage
--------------------------
-
-The landed layout (commit c5d5bbf) was read with its extracted netlist, and the switch gates inside the stage core were simulated at tt on the schematic and on the extracted cells. The cases below were fixed in the circuit and the layout, or stay open in signoff/pending with their figures.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 30 10 30 30
-
-   * - Failing case
-     - Severity
-     - Fix
-     - Covered by
-   * - The sampling set must freeze before the amplifying set lets go of the opamp. On the extracted core the top-plate switch turned off about 0.2 ns after the other set's summing switch, because both gates were two stages from the early phase and the top-plate driver's first-stage output ran beside its own input and output. Set B's gain in the slow settling fit was 1.989 against 1.9995 on the schematic.
-     - serious
-     - clockgen delays the main phase about 0.8 ns after the early phase (rppd into cap_cmim, squared by two small inverters), and the set controls and refsel's selects a further 0.6 ns, so the summing and CMFB switches open after the top plates and before the bottom plates. The top-plate drivers, the summing PMOS drivers and the opamp's phase inverters are stronger, and layout/stage.py orders every channel's tracks and every side's spines so that no driver's input and output run side by side. On the extracted cells set B's gain in the slow fit rose to 1.9980 at tt and 1.9972 at ss_hot, against set A's 1.9992 and 1.9987, with fit residuals of 0.183 and 0.220 mV in set B's amplification of +237 mV with digit +1 (``signoff sim`` of the settling bench with the drawn cells, one corner each). The gains are not yet within 0.05 % of the schematic's and the residual is over the 0.1 mV check, so the converter's benches still simulate the schematic cells (row stage-extracted of signoff/pending).
-     - Rows ``top_plate_first`` (at least 0.3 ns) and ``bottom_plates_after`` (at least 0 ns) of signoff/stage.toml, on the extracted opamp and stage core at every corner (benches/gate_order.sp, ``nerpipe/gates.py``, ``tests/test_gates.py``).
-   * - No bench could see the order at the gates. clockgen's timing bench measured the early-to-main delay at clockgen's outputs, and the matching bench drove ph1e 0.5 ns ahead of ph1 from 100 Ohm sources, a lead the converter does not have.
-     - serious
-     - The gate-order bench reads every switch gate inside the stage core at 10 % of vdd from each rail. The matching bench takes its phases, set controls and comparator reset from clockgen itself and its selects from refsel fed with forced decisions (benches/clocked_fixture.spice). On the drawn cells with the old clockgen its nominal sample missed the fit check by 0.113 mV, with the set controls switching 0.03 ns after the main phase. With the delayed set controls it fits within 0.022 mV and gives a gain difference of 0.010 % (``signoff sim`` of the matching bench, drawn cells, tt, nominal).
-     - Rows of the first case, and rows ``ab_offset`` and ``ab_gain`` on the matching bench driven by clockgen.
-   * - The error budget gave 0.35 mV rms of opamp noise for hold and amplify, while the opamp's own densities integrated to the closed-loop bandwidth give about 0.46 mV in the hold and 0.65 mV at the output in amplify. The opamp noise bench stops at 100 MHz, below the 120 to 170 MHz noise bandwidth.
-     - minor
-     - The model bench runs .noise of the whole stage in its hold and amplify configurations from 10 kHz to 10 GHz, past both closed-loop bandwidths, at every corner, and draws that output noise at each hold and amplification. At ss_hot it gives 0.760 mV in the hold and 0.963 mV in amplify, output rms (clean-clone CI run F, schematic). The model states the figures as estimates, because ngspice has no periodic noise analysis.
-     - The model bench's noise terms, printed per sampling event in the model's log and in the datasheet's model table.

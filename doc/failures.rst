@@ -234,15 +234,6 @@ Extracted stage in the whole sign-off
    Runs of the slow settling record alone at tt (ngspice on copies of the deck, layout of commit e6435ff) split set B's gain between the cells. With both cells extracted it was 1.98889. It was 1.99115 with the schematic opamp and 1.99886 with the schematic stage core, so the stage core takes it. With every coupling of the stage core replaced by halves to vss it was 1.99897. On the schematic opamp, replacing one class at a time left it between 1.991 and 1.994: the couplings of the top plates and summing nodes to any net, those among bottom plates, those of bottom plates to outputs, references and inputs, and those of the top plates to vcm. Replacing all couplings to the control nets had given 1.99791 on the layout of commit 4c75e43. With the extracted opamp, set B's fit also left 0.12 to 0.13 mV at its largest inputs even when the stage core was schematic or had no couplings.
 
 
-Top plates opened after the summing switches on the drawn core
-   On the extracted stage core the sampling set's top-plate switch turned off after the amplifying set's summing switch had started to open, because both gates were two gate stages from the early phase and the lead of the early phase at clockgen's outputs was spent in the drivers. The drawn ph1e_bar and ph2e_bar carried about 80 fF, half of it to their own driver's input and output on neighbouring tracks. A scratch run of the converter deck cut to 1.3 us (``signoff sim`` with the opamp and stage core extracted, tt, gates read at 10 % of vdd from each rail by ``nerpipe/gates.py``) put the top plate off 0.44 ns after the summing switch started to open, and the bottom-plate switches 0.65 ns before the summing switch was off. The fix delays the main phase 0.8 ns after the early phase in clockgen (rppd into cap_cmim, squared by two small inverters) and the set controls and refsel's selects a further 0.6 ns, drives the top-plate switches and the summing PMOS from stronger stages, doubles the opamp's phase inverters, and orders every channel's tracks and every side's spines so that no driver's input and output run side by side. The same run then gave a top-plate lead of 0.475, 0.621 and 0.866 ns and a bottom-plate lag of 0.511, 0.656 and 0.893 ns at ff_hot, tt and ss_cold. A first RC of 1 ns read by the main driver itself slowed the main phase's edge to 0.67 ns, which the squaring inverters and lighter 12 kOhm delays removed. With the summing PMOS driver at 1u/2u in place of 2u/4u, which the model's stage deck needed to stay inside its 60,000 iterations at ss_cold (60,586 with 2u/4u), the rising ph1e_bar on the neighbouring track kicked ph1_bar past 10 % of vdd 0.13 ns after the early edge, and the lead at ff_hot read -0.124 ns. Each channel and spine column now leads with the early phases' nets and trails with the main phases', which gave 0.489 ns at ff_hot and 0.640 ns at tt (``signoff sim signoff/stage.toml gate_order``).
-
-Summing switch opening in two steps
-   With the top-plate order restored by an ideal delay in a scratch copy of clockgen, the slow settling fit on the extracted cells still gave set A 1.9957 and set B 1.9912 at tt. The summing switches' PMOS gates (ph1_bar, ph2_bar) came from a 0.5 um inverter in the stage core and carried 74 to 80 fF of drawn wiring, a third of it to their own input phase, so the PMOS opened 0.47 ns after the NMOS (0.07 ns on the schematic). In that window the output moved with the opamp's feedback half open, and the summing node took a charge that followed the output, which the next amplification read as a loss of gain. The same 90 fF added to the schematic's ph1_bar and ph2_bar gave set B 1.979. The summing PMOS drivers are now 2u/4u, with the tracks of ph1 and ph1_bar apart, which gave 1.9996 and 1.9987 in the scratch copy (slow settling record alone on copies of the deck, tt). Set B's fit still leaves 0.18 mV at its zero phase after the clear and at HP3, which is not a function of the sampled value, and its cause is not found.
-
-Newton divergence in the comparator and refsel latches at ss_cold
-   On the extracted cells (layout of this change's parent, commit 30455e1) the over-range deck stopped at ss_cold at 0.877 us with "timestep too small" and no node named. ngspice tried one 0.33 ns step across the end of the comparator reset, in which comp_lo regenerates and its output latch, refsel's open set A latch (XLalo) and the select gates all switch. Newton's iterates ran away to about 1e13 V on qa_lo, arn_b and the latch's stack nodes, and the PSP model then took the square root of a negative number in a PMOS of XSbrc, so the NaN stayed and every smaller step failed as well (a run under gdb with the floating-point trap, and ``show all`` after the stop). The same run showed refsel's NOR stack nodes at 1.33 V, 0.19 V above vdd, and NAND stack nodes of set B's latches at -0.20 V just before the step. Which node starts the divergence, and why the extracted stage core decides it, is not found, so no fix is made and the converter's benches stay on the schematic cells, which run through at ss_cold.
-
 Model
 -----
 

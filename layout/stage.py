@@ -415,12 +415,8 @@ class Block:
     own devices instead of one at the side of the block.
     """
 
-    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None, quiet=(), shield=None, local=(),
-                 drivers=(), early=(), late=()):
+    def __init__(self, canvas, ports, right=(), order=(), guarded=(), guards=None, quiet=(), shield=None, local=()):
         self.canvas = canvas
-        self.drivers = set(drivers)
-        self.early = set(early)
-        self.late = set(late)
         self.local = set(local)
         self.ports = list(ports)
         self.right = set(right)
@@ -432,7 +428,6 @@ class Block:
         lead = [guards[0], *self.guarded, guards[1]] if guards else []
         lead += self.quiet + ([shield] if shield else [])
         self.order = lead + [net for net in order if net not in lead]
-        self.switch_rank = {}
 
     def rank(self, net):
         """Tracks of nets in order come first, in that order, then the rest by name."""
@@ -440,52 +435,12 @@ class Block:
             return (self.order.index(net), net)
         return (len(self.order), net)
 
-    def driver_of(self, net):
-        """The driver whose input, first-stage output (_bar) or second-stage output (_buf) the net is."""
-        if net in self.drivers:
-            return net
-        base, _, suffix = net.rpartition("_")
-        return base if suffix in ("bar", "buf") and base in self.drivers else None
-
-    def arrange(self, nets):
-        """Switching nets with no two of one driver side by side.
-
-        Every first-stage output comes first, then half the other nets, every driver
-        input, the other half and every second-stage output, each group by name. A
-        driver's input and outputs thus never neighbour, because a track beside its
-        own driver's other node adds Miller load to that driver's weak first stage.
-        Within a group the nets of the early drivers lead and those of the late ones
-        trail, so that an early edge never kicks a late gate that must hold still.
-        """
-        def order(net):
-            driver = self.driver_of(net)
-            return (0 if driver in self.early else 2 if driver in self.late else 1, net)
-
-        nets = sorted(nets, key=order)
-        groups = {"bar": [], "input": [], "buf": [], "other": []}
-        for net in nets:
-            driver = self.driver_of(net)
-            kind = "other" if driver is None else "input" if net == driver else net.rpartition("_")[2]
-            groups[kind].append(net)
-        groups["other"].sort()
-        middle = (len(groups["other"]) + 1) // 2
-        return groups["bar"] + groups["other"][:middle] + groups["input"] + groups["other"][middle:] + groups["buf"]
-
-    def check_apart(self, ordered, where):
-        for first, second in zip(ordered, ordered[1:]):
-            if self.driver_of(first) is not None and self.driver_of(first) == self.driver_of(second):
-                raise ValueError(f"{where}: {first} and {second} of one driver run side by side")
-
     def depths(self, nets):
         """Depth of each track of a channel below its first.
 
         Tracks next to a guarded one sit twice as far apart, for less coupling.
         """
         ordered = sorted(nets, key=self.rank)
-        if self.drivers:
-            lead = [net for net in ordered if net in self.order]
-            ordered = lead + self.arrange([net for net in ordered if net not in self.order])
-            self.check_apart(ordered, "channel")
         depth = {}
         for index, net in enumerate(ordered):
             if index == 0:
@@ -515,7 +470,7 @@ class Block:
             return (1, 0, net)
         if net in self.quiet:
             return (2, self.quiet.index(net), net)
-        return (4, self.switch_rank.get(net, 0), net)
+        return (4, 0, net)
 
     def row(self, devices):
         self.rows.append(devices)
@@ -596,15 +551,8 @@ class Block:
         uses = {}
         for (channel, net) in tracks:
             uses.setdefault(net, []).append(channel)
-        spined = [net for net in uses if (len(uses[net]) > 1 and net not in self.local) or net in self.ports]
-        self.switch_rank = {}
-        if self.drivers:
-            for side in (False, True):
-                switching = [net for net in spined if self.on_right(net) == side and self.spine_rank(net)[0] > 2]
-                self.switch_rank.update((net, index) for index, net in enumerate(self.arrange(switching)))
-        spined = sorted(spined, key=self.spine_rank)
-        for side in (False, True):
-            self.check_apart([net for net in spined if self.on_right(net) == side], "spines")
+        spined = sorted((net for net in uses if (len(uses[net]) > 1 and net not in self.local) or net in self.ports),
+                        key=self.spine_rank)
         spine_x = {}
         shield_x = {}
         offsets = {False: [], True: []}
@@ -958,12 +906,12 @@ def opamp_block(canvas):
     # Place the PMOS switches and phase inverters
     block.row(well_row(canvas, switch_row(
         pswitch, ntap, "ph1b", "ph2b",
-        [pmos("2u", "0.13u", 1, "ph1b", "ph1", "vdd"), pmos("2u", "0.13u", 1, "ph2b", "ph2", "vdd", True)])))
+        [pmos("1u", "0.13u", 1, "ph1b", "ph1", "vdd"), pmos("1u", "0.13u", 1, "ph2b", "ph2", "vdd", True)])))
 
     # Place the NMOS switches and phase inverters
     block.row(switch_row(
         nswitch, ptap, "ph1", "ph2",
-        [nmos("1u", "0.13u", 1, "ph1b", "ph1", "vss"), nmos("1u", "0.13u", 1, "ph2b", "ph2", "vss", True)]))
+        [nmos("0.5u", "0.13u", 1, "ph1b", "ph1", "vss"), nmos("0.5u", "0.13u", 1, "ph2b", "ph2", "vss", True)]))
 
     # Interleave the refresh capacitors of both sets
     block.row([
@@ -1010,9 +958,11 @@ SCCORE_QUIET = ["sa_p", "sa_n", "fa_p", "fa_n", "sb_p", "sb_n", "fb_p", "fb_n", 
                 "vrefp", "vrefn", "vinp", "vinn"]
 SCCORE_SHIELD = "vdd"
 
-# Controls buffered inside the stage core, whose input and output tracks and spines are kept apart
-SCCORE_DRIVERS = ["ph1e", "ph2e", "ph1", "ph2", "a_smp", "a_cso", "a_cfo", "a_rp", "a_rc", "a_rn",
-                  "b_cso", "b_cfo", "b_clr", "b_rp", "b_rc", "b_rn"]
+# Track order in every channel below the shield track, ahead of the other nets by name
+SCCORE_ORDER = [
+    "b_clr", "b_clr_bar", "b_clr_buf", "ph1", "ph1_bar", "ph1e", "ph1e_bar", "ph1e_buf",
+    "ph2", "ph2_bar", "ph2e", "ph2e_bar", "ph2e_buf",
+]
 
 
 def switch_nmos(w, l, ng, d, g, s, mirror=False):
@@ -1131,10 +1081,10 @@ def top_half(side, mirror):
 def top_centre():
     return [
         taps(),
-        driver("ph1e", "2u", "4u", "4u", "8u"),
-        driver1("ph2", "1u", "2u"),
-        driver1("ph1", "1u", "2u"),
-        driver("ph2e", "2u", "4u", "4u", "8u"),
+        driver("ph1e", "1u", "2u", "2u", "4u"),
+        driver1("ph2", "0.5u", "1u"),
+        driver1("ph1", "0.5u", "1u"),
+        driver("ph2e", "1u", "2u", "2u", "4u"),
         taps(),
     ]
 
@@ -1308,9 +1258,9 @@ SCCORE_PORTS = ["vinp", "vinn", "sump", "sumn", "outp", "outn", "vrefp", "vrefn"
 def sccore_block(canvas):
     switches, switch_right = switch_rows()
     array, array_right = array_rows()
-    block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, guarded=SCCORE_GUARDED,
-                  guards=SCCORE_GUARDS, quiet=SCCORE_QUIET, shield=SCCORE_SHIELD, local=BOOT_P + BOOT_N,
-                  drivers=SCCORE_DRIVERS, early=("ph1e", "ph2e"), late=("ph1", "ph2"))
+    block = Block(canvas, SCCORE_PORTS, right=switch_right | array_right, order=SCCORE_ORDER,
+                  guarded=SCCORE_GUARDED, guards=SCCORE_GUARDS, quiet=SCCORE_QUIET, shield=SCCORE_SHIELD,
+                  local=BOOT_P + BOOT_N)
     for devices in switches + array:
         block.row(devices)
     block.draw()

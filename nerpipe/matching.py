@@ -24,11 +24,6 @@ LOGIC = ["ph1", "ph2", "ph1e", "ph2e", "rst", "a_cso", "b_cso", "b_clr",
          *[f"{prefix}_{name}" for prefix in "ab" for name in SELECTS]]
 COLUMNS = ["vout", *LOGIC]
 
-# Look this far before a main phase rises for the early fall that ended the set's sampling.
-# The clock generator's main phases lag its early phases by gate and RC delays, and the
-# same early phase falls again only a clock period later.
-EARLY_WINDOW = 20 * NS
-
 # Each set amplifies in its own main phase, and its early phase ends its sampling.
 SETS = {"A": ("ph2", "ph1e"), "B": ("ph1", "ph2e")}
 
@@ -89,7 +84,7 @@ def phases(record):
 
             # Find the digit; a hold of set A selects no reference and counts as digit 0
             selects = [name for name in SELECTS if high(f"{prefix}_{name}", middle)]
-            sampled = _last_before(early_falls[own_early], start, EARLY_WINDOW, f"{own_early} fall")
+            sampled = _last_before(early_falls[own_early], start, 5 * NS, f"{own_early} fall")
             x, y = waves.at(time, record["vout"], sampled), waves.at(time, record["vout"], read)
             if not selects and side == "A" and high("a_cso", middle):
                 found.append(Phase(side, start, sampled, read, 0, x, y, judged=False))

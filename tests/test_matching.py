@@ -1,4 +1,3 @@
-import numpy as np
 import pytest
 
 import digit_record
@@ -101,37 +100,3 @@ def test_carry_is_fitted_and_leaves_the_differences(tmp_path, capsys, carry):
     assert figures["fit_residual_mv"] < 1e-3
     printed = capsys.readouterr().out
     assert f"carry {carry * 1e3:+.4f} mV" in printed
-
-
-def delay_main_phases(path, delay):
-    """Move both main phases of a record later, as a clock generator with slow main drivers would."""
-    with open(path) as handle:
-        header = handle.readline().split()
-        table = np.loadtxt(handle, ndmin=2)
-    time = table[:, 0]
-    for name in ("ph1", "ph2"):
-        column = header.index(name)
-        table[:, column] = np.interp(time - delay, time, table[:, column], left=table[0, column])
-    np.savetxt(path, table, fmt="%.9e", header=" ".join(header), comments="")
-
-
-def test_late_main_phases_keep_the_differences(tmp_path, capsys):
-    path = tmp_path / "match.txt"
-    digit_record.record(path, gains=(2.004, 2.0), dac=(1.001, 0.999), offsets=(3.0e-3, 1.0e-3))
-    delay_main_phases(path, 6 * digit_record.NS)
-    assert matching.main([str(path)]) == 0
-    printed = capsys.readouterr().out
-    print(printed)
-    figures = {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in printed.splitlines() if " = " in line}
-    assert figures["offset_diff_mv"] == pytest.approx(1.0, abs=1e-4)
-    assert figures["gain_diff_pct"] == pytest.approx(0.004 / 2.002 * 100, abs=1e-4)
-
-
-def test_main_phase_far_from_its_sampling_fails(tmp_path, capsys):
-    path = tmp_path / "match.txt"
-    digit_record.record(path)
-    delay_main_phases(path, 24 * digit_record.NS)
-    code = matching.main([str(path)])
-    printed = capsys.readouterr()
-    print(printed.out, printed.err)
-    assert code == 1 and " = " not in printed.out

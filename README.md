@@ -29,7 +29,7 @@ Full scale is +-0.4 V differential around 0.6 V (vrefp 0.8 V, vrefn 0.4 V, vcm 0
 
 ## Results
 
-The opamp and the stage core are drawn (layout/stage.py) and judged in their own configurations, signoff/opamp.toml and signoff/sccore.toml: the kit's DRC, LVS against the schematic, and a row of the project's own on each extracted cell. signoff/stage.toml puts both extracted cells into the converter, with the comparators, refsel and clockgen from their schematics, and judges the order of the switch gates inside the drawn stage core at every corner. The benches of `signoff run signoff/nerpipe.toml` simulate the opamp and the stage core from their schematics with estimated wire loads (`make wired`), as they do the comparators, refsel and clockgen, because on the extracted cells set B's settling fit still misses its check (row stage-extracted of [signoff/pending](signoff/pending), doc/failures.rst, doc/attempts.rst).
+The opamp and the stage core are drawn (layout/stage.py) and judged in their own configurations, signoff/opamp.toml and signoff/sccore.toml: the kit's DRC, LVS against the schematic, and a row of the project's own on each extracted cell. The benches of `signoff run signoff/nerpipe.toml` simulate both cells from their schematics with estimated wire loads (`make wired`), as they do the comparators, refsel and clockgen, because on the extracted cells the settling fit, the conversion at ss_hot and the runs at ss_cold are not met yet (row stage-extracted of [signoff/pending](signoff/pending), doc/failures.rst, doc/attempts.rst).
 
 Run F is the clean-clone CI run (`bash .ci/run`, with an empty HOME) on commit ac330bb, which ended with exit 0: nerpipe SIGNOFF OPEN, with every row of the specification met (20 of 20 items) and only the planted comparator reference fault uncaught, a listed miss; opamp and sccore SIGNOFF PASS. It gave the same transistor figures as run D, and the model, logic and flow figures below. Run D is the clean-clone CI run on commit fbb2a2c, which ended with exit 0: nerpipe SIGNOFF OPEN, with every transistor row met on the schematic and the rows of the model, the logic bench and the flow open; opamp and sccore SIGNOFF PASS. Run E, the clean-clone CI run on commit 0b8bb16, whose layout adds the bootstrapped switches' local spines, also ended with exit 0 and gave the same figures and counts as run D, with a stage core of 33,462 um2. Run C is the clean-clone CI run on commit 41d33b5, the first with every bench on the extracted cells; the extracted rows below come from run C or, where named, from single runs (`signoff sim` with the extracted cells) on the layout of commit 4c75e43.
 
