@@ -114,4 +114,7 @@ Attempt 2: quiet nets and a shield (commit 4c75e43)
 Attempt 3: local spines in the bootstrapped switches (commit e6435ff)
    The nodes inside each bootstrapped switch joined their channels on short Metal4 spines beside its devices instead of at the side of the block. The gate node's wiring fell from 63 to 22 fF, 7 fF of it to the bootstrap capacitor's top plate, and the first hold of the fast settling record at ss_hot came within 0.06 mV (10.2 mV before). Still missed: the slow settling record fits set B's gain at 1.989 at tt and 1.990 at ss_hot against set A's 2.000 and 1.997, with residuals of 0.243 and 0.386 mV against the 0.1 mV check (``signoff sim`` at each corner with the extracted cells). The converter at ss_hot gave 1.18 LSB against 13.1 LSB before, its second input now within 0.9 LSB; +0.399 V still gives code 254 against 255.18, as at tt.
 
+Attempt 4: switch order at the gates (branch drawn-stage, commit e824955)
+   On the extracted core the sampling set's top-plate switch turned off 0.44 ns after the amplifying set's summing switch had started to open (every switch gate read at 10 % of vdd from each rail, converter deck cut to 1.3 us, tt). clockgen then delayed the main phase about 0.8 ns after the early phase, and the set controls and refsel's selects a further 0.6 ns, the top-plate and summing drivers grew, and no driver's input and output tracks or spines ran side by side. On the extracted cells the top plate then led by 0.489 to 0.892 ns over the four corners, the bottom plates lagged by 0.516 to 0.905 ns, the whole converter at tt gave 0.492 LSB, the over-range deck at ss_cold ran through with 0.7 LSB, and the nominal matching sample fitted within 0.022 mV. Set B's slow settling fit still missed its 0.1 mV check (gain 1.9980 at tt and 1.9972 at ss_hot against set A's 1.9992 and 1.9987, residuals 0.183 and 0.220 mV). The clean-clone CI run of that commit stopped the settling deck at ss_cold on the schematic cells (doc/failures.rst, Delayed main phase and the settling deck at ss_cold), so the main line keeps the design of run F.
+
 Best figure: conversion 1.18 LSB at tt (``signoff sim signoff/nerpipe.toml converter --corner tt`` with the layout of commit 4c75e43, extracted, and the decks of commit fbb2a2c). Set B's gain in the slow record, where each phase lasts 500 ns, is the next lead: the nominal matching bench, with 50 ns phases, fits both sets within 0.03 %.

@@ -234,6 +234,9 @@ Extracted stage in the whole sign-off
    Runs of the slow settling record alone at tt (ngspice on copies of the deck, layout of commit e6435ff) split set B's gain between the cells. With both cells extracted it was 1.98889. It was 1.99115 with the schematic opamp and 1.99886 with the schematic stage core, so the stage core takes it. With every coupling of the stage core replaced by halves to vss it was 1.99897. On the schematic opamp, replacing one class at a time left it between 1.991 and 1.994: the couplings of the top plates and summing nodes to any net, those among bottom plates, those of bottom plates to outputs, references and inputs, and those of the top plates to vcm. Replacing all couplings to the control nets had given 1.99791 on the layout of commit 4c75e43. With the extracted opamp, set B's fit also left 0.12 to 0.13 mV at its largest inputs even when the stage core was schematic or had no couplings.
 
 
+Delayed main phase and the settling deck at ss_cold
+   On the drawn stage core the sampling set's top-plate switch opened after the other set's summing switch, so a design on branch drawn-stage (commit e824955) delayed the main phase about 0.8 ns after the early phase in clockgen, and the set controls and refsel's selects a further 0.6 ns. Its clean-clone CI run stopped the settling deck at ss_cold on the schematic cells with "timestep too small" at 2.252 us into the slow record, about 2.3 ns after a falling clock edge, where the comparator reset ends. That is the event in which the extracted cells stopped before: a Newton divergence through comp_lo's output latch and refsel's open set A latch, after which the PSP model returns NaN (found on the extracted cells of commit 30455e1 with the floating-point trap under gdb). The other settling runs of that CI gave 0.119, 0.468 and 0.0996 mV at tt, ss_hot and ff_hot before it was stopped. The main line keeps the design of run F until the divergence is mended at its cause.
+
 Model
 -----
 
