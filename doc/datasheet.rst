@@ -133,7 +133,7 @@ Digital interface
    * - first code after reset
      - ``valid`` rises first at the end of the first whole conversion after ``rst_n`` rises
    * - ``rst_n``
-     - asserted asynchronously, which sets ``sample`` and ``clear`` and clears ``code`` and ``valid``, and released 1 to 15 ns after a rising edge of ``clk``, where the flow times its recovery and removal
+     - asserted asynchronously, which sets ``sample`` and ``clear`` and clears ``code`` and ``valid``, and released 1 to 15 ns after a rising edge of ``clk_logic``, the logic's clock, where the flow times its recovery and removal. The clock generator raises ``clk_logic`` 3.3 to 5.5 ns after each rising edge of ``clk`` (4.2 ns at tt), so release it 6.5 to 18.2 ns after a rising edge of ``clk``. These edges come from benches/block/clockgen_timing.sp (``rise_logic_ns``, schematic) at the four corners and the six crossings of the ranges, run one by one with ``bash benches/crossings/run.sh CASE clockgen``
    * - ``code[7:0]`` and ``valid`` settled
      - within 50 ns of the rising edge that changes them (the flow's output budget), for the column readout to take at the next rising edge
 
@@ -148,7 +148,7 @@ Ports
      - Description
    * - vinp, vinn
      - in
-     - held pixel, 0.4 to 0.8 V a side around 0.6 V
+     - held pixel, 0.4 to 0.8 V a side around 0.6 V. Drive them from a settled, buffered source. The figures hold for 2 kOhm a side, and set A switches its Cs and Cf, 220 fF a side and still charged by the previous conversion, onto the pins in HP1, so a passive hold capacitor needs a buffer.
    * - vrefp, vrefn, vcm
      - in
      - references 0.8 V, 0.4 V and 0.6 V from the sensor

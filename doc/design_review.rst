@@ -103,3 +103,7 @@ The first circuit that converted at every corner (commit a3dcee4) was read as a 
      - minor
      - Every internal net of clockgen and refsel carries an estimated wire capacitor of 1 to 6 fF from a placement of its gate groups. With them the early edge falls 7.9 to 12.7 ns after the clock edge, the non-overlap is 0.96 to 1.77 ns and the decision leads the early edge by 5.9 to 8.3 ns over the four corners (benches/block/clockgen_timing.sp, schematic).
      - clockgen timing bench at every corner, and at the six crossings of doc/crossings.rst.
+   * - The datasheet timed rst_n's release from clk, not clk_logic, and named no source for vinp and vinn.
+     - minor
+     - The rst_n row times it from both clocks; vinp and vinn need a buffered source.
+     - rise_logic_ns of clockgen_timing.sp, corners and crossings.

@@ -2,7 +2,8 @@
 
 set clk_period 100.0
 
-# Clock
+# Clock. clk is the logic's own clock port, which clockgen's clk_logic drives, rising 3.3 to 5.5 ns
+# after each rising edge of the converter's clk pin.
 create_clock -name clk -period $clk_period [get_ports clk]
 set_clock_uncertainty 0.1 [get_clocks clk]
 if {[info exists ::clock_tree_built] && $::clock_tree_built} {
@@ -25,7 +26,8 @@ set_input_delay -clock clk -clock_fall -max 15.0 [get_ports {dec_a_hi dec_a_lo}]
 set_input_delay -clock clk -clock_fall -min 1.0 [get_ports {dec_a_hi dec_a_lo}]
 
 # The release of rst_n is timed as an input of the rising edge, so recovery and removal are checked
-# on the registers of both edges. The controller must release it within 15 ns of a rising edge.
+# on the registers of both edges. The controller must release it 1 to 15 ns after a rising edge of
+# clk_logic, not of the converter's clk pin.
 set_input_delay -clock clk -max 15.0 [get_ports rst_n]
 set_input_delay -clock clk -min 1.0 [get_ports rst_n]
 
